@@ -1,0 +1,34 @@
+SIGNOFF := signoff
+CONFIG  := signoff/robfilt.toml
+PYTHON  := python3
+
+COSIM_DIR  := build/cosim
+COSIM_WORK := $(COSIM_DIR)/vlnggen
+COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
+
+.PHONY: all cosim sim test signoff devices crossings mismatch100 clean
+
+all: cosim
+
+cosim: $(COSIM_DIR)/cutoff_counter_cosim.so
+
+# vlnggen names its output after the first source that ends in .v, so with
+# .sv sources it writes a bare ".so"; a stale inputs.h breaks the build
+$(COSIM_DIR)/cutoff_counter_cosim.so: $(COSIM_SRC)
+	rm -rf $(COSIM_WORK)
+	mkdir -p $(COSIM_WORK)
+	verilator --lint-only -Wall $(COSIM_SRC)
+	cd $(COSIM_WORK) && ngspice vlnggen $(addprefix $(CURDIR)/,$(COSIM_SRC)) > vlnggen.log 2>&1
+	mv $(COSIM_WORK)/.so $@
+
+sim: cosim
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build spec

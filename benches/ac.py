@@ -1,0 +1,28 @@
+"""ac: trim over all 32 codes, then cutoff, ripple and attenuation at the chosen code."""
+
+import sys
+
+from robfilt import bench, measure
+
+
+def main():
+    sweep = bench.code_sweep()
+    code, cutoffs = bench.trim(sweep)
+    freq, gain_db = sweep[code]
+    print(f"code = {code}")
+    print(f"cutoff_mhz = {cutoffs[code] / 1e6:.4f}")
+    print(f"ripple_db = {measure.ripple(freq, gain_db, cutoffs[code]):.4f}")
+    print(f"atten240_db = {measure.attenuation(freq, gain_db, measure.STOPBAND_HZ):.3f}")
+    print(f"step_pct = {bench.largest_step_pct(cutoffs):.3f}")
+    print(f"code0_ratio = {cutoffs[0] / cutoffs[code]:.4f}")
+    print(f"code31_ratio = {cutoffs[31] / cutoffs[code]:.4f}")
+    for each in sorted(cutoffs):
+        print(f"* code {each:2d}: {cutoffs[each] / 1e6:.3f} MHz")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.SimulationError, ValueError, OSError) as error:
+        print(f"ac: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,18 @@
+robfilt thd: 40 uA peak differential at 10 MHz, mid code
+
+.include ../cells/robfilt.spice
+.include fixture.sp
+.param vdd=1.8 code=16
+
+vte te_drv 0 0
+iin iinn iinp sin(0 40u 10meg 0 0)
+
+.control
+set num_threads=1
+save outp outn
+tran 0.1n 700n 0 0.05n
+let vout = v(outp) - v(outn)
+wrdata thd_out.txt vout
+meas tran swing pp vout from=300n to=700n
+.endc
+.end

@@ -1,0 +1,75 @@
+* robfilt top level
+
+.subckt robfilt vdd vss iinp iinn iref code0 code1 code2 code3 code4 te clk_ref outp outn
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 done
+
+xbias vdd vss iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn icm1 icm2 icm3 ipf
++ bias_dac
+
+* leapfrog: int1 on v1, int2 on i2, int3 on v3
+xint1 vdd vss iinp iinn o11p o11n iinp iinn vdd vdd vbp vbpc vbnc icm1 icm1 integrator
+xint2 vdd vss n2p n2n iinp iinn n3n n3p vdd vdd vbp vbpc vbnc icm2 icm2 integrator
+xint3 vdd vss n3p n3n outn outp n2p n2n o33p o33n vbp vbpc vbnc icm3 icm3 integrator
+
+* integrating capacitors, each behind its phase-lead resistor
+xr1p iinp m1p sky130_fd_pr__res_generic_po w=2 l=3.49
+xr1n iinn m1n sky130_fd_pr__res_generic_po w=2 l=3.49
+xr2p n2p m2p sky130_fd_pr__res_generic_po w=2 l=9.0
+xr2n n2n m2n sky130_fd_pr__res_generic_po w=2 l=9.0
+xr3p n3p m3p sky130_fd_pr__res_generic_po w=2 l=3.49
+xr3n n3n m3n sky130_fd_pr__res_generic_po w=2 l=3.49
+xc1p m1p vss sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16
+xc1n m1n vss sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16
+xc2p m2p vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
+xc2n m2n vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
+xc3p m3p vss sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16
+xc3n m3n vss sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16
+
+* output loads, 1 kohm to vdd
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=1 l=1.9
+xrln vdd outn vss sky130_fd_pr__res_high_po w=1 l=1.9
+
+* test mode: int1 to int2 steered away, replica lands instead
+xsa1 vdd vss o11p n2n dumpa te teb steer
+xsa2 vdd vss o11n n2p dumpa te teb steer
+xra vdd vss rap ran dumpa vbn vbnc replica
+xsa3 vdd vss rap dumpa n2n te teb steer
+xsa4 vdd vss ran dumpa n2p te teb steer
+
+* test mode: int3 damping steered away, replica lands instead
+xsb1 vdd vss o33p n3p dumpb te teb steer
+xsb2 vdd vss o33n n3n dumpb te teb steer
+xrb vdd vss rbp rbn dumpb vbn vbnc replica
+xsb3 vdd vss rbp dumpb n3p te teb steer
+xsb4 vdd vss rbn dumpb n3n te teb steer
+
+* oscillator start and amplitude, and its slicer
+xpf vdd vss n3p n3n ipf tei pf_branch
+xsl vdd vss n3p n3n tei osc slicer
+
+* te buffer
+xti1 teb te vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti2 teb te vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti3 tei teb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti4 tei teb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cutoff counter, cosimulated
+aadc [clk_ref osc te] [dclk dosc dte] adc_in
+.model adc_in adc_bridge (in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p)
+* the first pin of a d_cosim vector is its top bit
+acnt [dte dosc dclk] [ddone dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] counter_cosim
+.model counter_cosim d_cosim (simulation="$ROOT/build/cosim/cutoff_counter_cosim.so")
+adac [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 ddone]
++ [count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 done] dac_out
+.model dac_out dac_bridge (out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+
+* wire loads
+cw1p iinp vss 20f
+cw1n iinn vss 20f
+cw2p n2p vss 20f
+cw2n n2n vss 20f
+cw3p n3p vss 20f
+cw3n n3n vss 20f
+cwop outp vss 10f
+cwon outn vss 10f
+.ends
