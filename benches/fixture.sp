@@ -1,7 +1,9 @@
 * robfilt surroundings: supply, reference, logic pins, input network and next stage
 * needs .param code, a te_drv source and an input current source across iinn and iinp
 
-vdd vdd 0 {vdd}
+* a bench may set supply_start below 1 to ramp the supply over 100 ns
+.param supply_start=1
+vdd vdd 0 pwl(0 {vdd*supply_start} 100n {vdd})
 vss vss 0 0
 iref vdd iref 10u
 

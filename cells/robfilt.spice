@@ -12,18 +12,18 @@ xint2 vdd vss n2p n2n iinp iinn n3n n3p vdd vdd vbp vbpc vbnc icm2 icm2 integrat
 xint3 vdd vss n3p n3n outn outp n2p n2n o33p o33n vbp vbpc vbnc icm3 icm3 integrator
 
 * integrating capacitors, each behind its phase-lead resistor
-xr1p iinp m1p sky130_fd_pr__res_generic_po w=2 l=3.49
-xr1n iinn m1n sky130_fd_pr__res_generic_po w=2 l=3.49
-xr2p n2p m2p sky130_fd_pr__res_generic_po w=2 l=9.0
-xr2n n2n m2n sky130_fd_pr__res_generic_po w=2 l=9.0
-xr3p n3p m3p sky130_fd_pr__res_generic_po w=2 l=3.49
-xr3n n3n m3n sky130_fd_pr__res_generic_po w=2 l=3.49
-xc1p m1p vss sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16
-xc1n m1n vss sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16
-xc2p m2p vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
-xc2n m2n vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
-xc3p m3p vss sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16
-xc3n m3n vss sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16
+xr1p iinp m1p sky130_fd_pr__res_generic_po w=2 l=4.1
+xr1n iinn m1n sky130_fd_pr__res_generic_po w=2 l=4.1
+xr2p n2p m2p sky130_fd_pr__res_generic_po w=2 l=11.8
+xr2n n2n m2n sky130_fd_pr__res_generic_po w=2 l=11.8
+xr3p n3p m3p sky130_fd_pr__res_generic_po w=2 l=4.1
+xr3n n3n m3n sky130_fd_pr__res_generic_po w=2 l=4.1
+xc1p m1p vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xc1n m1n vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xc2p m2p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc2n m2n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc3p m3p vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xc3n m3n vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
 
 * output loads, 1 kohm to vdd
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=1 l=1.9

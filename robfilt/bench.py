@@ -52,41 +52,17 @@ def top_level():
     return path
 
 
-def surroundings(code=MID_CODE, te="0", tones=None, supply=None):
-    """Supply, reference, pins and loads of the filter as the bench drives it.
-
-    te is an ngspice source value for the test-enable pin; tones is a list of
-    (amplitude, frequency) of the differential input current; supply is a
-    source value for VDD in place of the corner's level.
-    """
-    level = vdd()
-    lines = [
+def surroundings(code=MID_CODE, te="dc 0", source="iin iinn iinp dc 0 ac 1"):
+    """The filter in its bench fixture at a code, with a test-enable source and an input source."""
+    return "\n".join([
         f".include {setting('SIGNOFF_HEADER')}",
         f".include {setting('SIGNOFF_NETLIST')}",
         f".include {top_level()}",
-        f"vdd vdd 0 {supply or f'dc {level}'}",
-        "vss vss 0 0",
-        "iref vdd iref 10u",
-    ]
-
-    # logic pins through 1 kohm
-    for bit in range(5):
-        volts = level if code >> bit & 1 else 0
-        lines += [f"vcode{bit} code{bit}_drv 0 dc {volts}", f"rcode{bit} code{bit}_drv code{bit} 1k"]
-    lines += [f"vte te_drv 0 {te}", "rte te_drv te 1k",
-              f"vclk clk_drv 0 pulse(0 {level} 20n 0.5n 0.5n 49.5n 100n)", "rclk clk_drv clk_ref 1k"]
-
-    # floating input source, dc-free
-    wave = " ".join(f"+{amplitude}*sin(2*pi*{frequency}*time)" for amplitude, frequency in tones or [])
-    lines += [f"bin iinn iinp i={wave or '0'}" if tones else "iin iinn iinp dc 0 ac 1",
-              "rin iinp iinn 100k", "cinp iinp 0 0.1p", "cinn iinn 0 0.1p"]
-
-    # next stage
-    lines += ["coutp outp 0 0.2p", "coutn outn 0 0.2p"]
-    lines += [f"ccount{bit} count{bit} 0 0.2p" for bit in range(10)] + ["cdone done 0 0.2p"]
-    lines.append("xdut vdd vss iinp iinn iref code0 code1 code2 code3 code4 te clk_ref outp outn "
-                 + " ".join(f"count{bit}" for bit in range(10)) + " done robfilt")
-    return "\n".join(lines)
+        f".include {ROOT / 'benches' / 'fixture.sp'}",
+        f".param code={code}",
+        f"vte te_drv 0 {te}",
+        source,
+    ])
 
 
 def run(stem, body, control):

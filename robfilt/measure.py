@@ -5,12 +5,16 @@ with ``wr_vecnames`` unset, so every line holds numbers only:
 
     python3 -m robfilt.measure ac FILE
     python3 -m robfilt.measure thd FILE F0 PERIODS
+    python3 -m robfilt.measure reject FILE START STOP
 
 An ``ac`` file holds exactly one complex vector, the transfer from the input
 to the output, as three columns (frequency in Hz, real part, imaginary part).
 It prints ``cutoff_mhz``, ``ripple_db`` and ``atten240_db``. A ``thd`` file
 holds one transient vector as two columns (time in s, value). It prints
 ``thd_pct`` for the fundamental F0 in Hz over the last PERIODS whole periods.
+A ``reject`` file has the same two columns and holds a 10 MHz and a 240 MHz
+tone; it prints ``reject_db``, the first over the second, between START and
+STOP in s.
 Any bad input ends the command with a message and exit status 2.
 """
 
@@ -133,6 +137,33 @@ def thd(time, signal, f0, periods):
     return float(np.sqrt(np.sum(harmonics**2)) / fundamental * 100)
 
 
+def tone_ratio(time, signal, f_pass, f_stop, start, stop):
+    """Amplitude of the f_pass tone over that of the f_stop tone in dB, over [start, stop].
+
+    The window must hold whole periods of both tones, so each tone falls on one
+    bin of the transform and neither leaks into the other.
+    """
+    time, signal = _series(time, signal, "time", "signal")
+    start, stop = _scalar(start, "start"), _scalar(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is not inside the record")
+    span = stop - start
+    for f in (f_pass, f_stop):
+        f = _scalar(f, "tone frequency")
+        periods = span * f
+        if f <= 0 or abs(periods - round(periods)) > 1e-6 * max(periods, 1):
+            raise ValueError(f"the window does not hold whole periods of {f:g} Hz")
+    points = POINTS_PER_PERIOD * int(round(span * max(f_pass, f_stop)))
+    grid = start + span * np.arange(points) / points
+    samples = np.interp(grid, time, signal)
+    amplitude = {}
+    for f in (f_pass, f_stop):
+        amplitude[f] = 2 * abs(np.sum(samples * np.exp(-2j * np.pi * f * (grid - start)))) / points
+    if amplitude[f_stop] == 0:
+        raise ValueError("no stopband tone in the signal")
+    return float(20 * np.log10(amplitude[f_pass] / amplitude[f_stop]))
+
+
 def read_wrdata(path, columns):
     """Read a wrdata file that must have exactly the given number of columns."""
     rows = []
@@ -173,14 +204,21 @@ def _thd(path, f0, periods):
     print(f"thd_pct = {thd(time, signal, f0, periods):.5f}")
 
 
+def _reject(path, start, stop):
+    time, signal = read_wrdata(path, 2)
+    print(f"reject_db = {tone_ratio(time, signal, 10e6, 240e6, float(start), float(stop)):.3f}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    usage = "usage: python3 -m robfilt.measure ac FILE | thd FILE F0 PERIODS"
+    usage = "usage: python3 -m robfilt.measure ac FILE | thd FILE F0 PERIODS | reject FILE START STOP"
     try:
         if len(argv) == 2 and argv[0] == "ac":
             _ac(argv[1])
         elif len(argv) == 4 and argv[0] == "thd":
             _thd(argv[1], argv[2], argv[3])
+        elif len(argv) == 4 and argv[0] == "reject":
+            _reject(argv[1], argv[2], argv[3])
         else:
             print(usage, file=sys.stderr)
             return 2

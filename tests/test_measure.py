@@ -162,3 +162,31 @@ def test_command_line_rejects_bad_file(tmp_path, capsys, text):
         path.write_text(text)
     assert measure.main(["ac", str(path)]) != 0
     assert "measure:" in capsys.readouterr().err
+
+
+def two_tones(pass_amplitude, stop_amplitude, step=0.05e-9, stop=400e-9):
+    time = np.arange(0, stop, step)
+    signal = (pass_amplitude * np.sin(2 * np.pi * 10e6 * time + 0.3)
+              + stop_amplitude * np.sin(2 * np.pi * 240e6 * time + 1.1) + 0.2)
+    return time, signal
+
+
+def test_tone_ratio_known_answer():
+    time, signal = two_tones(1.0, 0.03)
+    ratio = measure.tone_ratio(time, signal, 10e6, 240e6, 100e-9, 300e-9)
+    assert ratio == pytest.approx(20 * np.log10(1 / 0.03), abs=0.01)
+
+
+def test_tone_ratio_sign_follows_the_tones():
+    time, signal = two_tones(0.03, 1.0)
+    assert measure.tone_ratio(time, signal, 10e6, 240e6, 100e-9, 300e-9) == pytest.approx(-30.46, abs=0.01)
+
+
+def test_tone_ratio_needs_whole_periods_and_a_window_inside():
+    time, signal = two_tones(1.0, 0.03)
+    with pytest.raises(ValueError):
+        measure.tone_ratio(time, signal, 10e6, 240e6, 100e-9, 250e-9)
+    with pytest.raises(ValueError):
+        measure.tone_ratio(time, signal, 10e6, 240e6, 300e-9, 500e-9)
+    with pytest.raises(ValueError):
+        measure.tone_ratio(time, signal * 0, 10e6, 240e6, 100e-9, 300e-9)

@@ -1,0 +1,115 @@
+.subckt bias_dac vdd vss iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn icm1 icm2 icm3 ipf
+* fixed share of the branch current, in units
+.param n0=13
+
+* input inverters
+xi0p code0n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi0n code0n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xb0p code0p code0n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb0n code0p code0n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi1p code1n code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n code1n code1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xb1p code1p code1n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n code1p code1n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi2p code2n code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n code2n code2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xb2p code2p code2n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n code2p code2n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi3p code3n code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3n code3n code3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xb3p code3p code3n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3n code3p code3n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi4p code4n code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi4n code4n code4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xb4p code4p code4n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4n code4p code4n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xitp ten te vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xitn ten te vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbtp tep ten vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtn tep ten vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference, ten fingers at 1 ua each
+* the cascode shares the gate, so the lower device sits in triode and every cell copies its drain voltage
+xrm rx iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xrc iref iref rx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+
+* fixed cell, three fingers per unit
+xfm fx iref vss vss sky130_fd_pr__nfet_01v8 w={3*n0} l=2 nf={3*n0} ad={0.87*n0} as={0.87*n0} pd={7.74*n0} ps={7.74*n0}
+xfc vbp iref fx vss sky130_fd_pr__nfet_01v8 w={3*n0} l=0.5 nf={3*n0} ad={0.87*n0} as={0.87*n0} pd={7.74*n0} ps={7.74*n0}
+
+* weighted cells
+xc0m c0x iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
+xc0c c0d iref c0x vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
+xc0s vbp code0p c0d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc0d vdd code0n c0d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1m c1x iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
+xc1c c1d iref c1x vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
+xc1s vbp code1p c1d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1d vdd code1n c1d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2m c2x iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96
+xc2c c2d iref c2x vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96
+xc2s vbp code2p c2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2d vdd code2n c2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3m c3x iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92
+xc3c c3d iref c3x vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92
+xc3s vbp code3p c3d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc3d vdd code3n c3d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc4m c4x iref vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=48 ad=13.92 as=13.92 pd=123.84 ps=123.84
+xc4c c4d iref c4x vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=48 ad=13.92 as=13.92 pd=123.84 ps=123.84
+xc4s vbp code4p c4d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc4d vdd code4n c4d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos source replica at ib, diode taken across the cascode
+xpm ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpc vbp vbpc ps vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=2 ad=3.48 as=4.06 pd=25.5 ps=30.3
+
+* cascode bias for the pmos sources
+* the uncascoded copy feeds the diode sink, so no loop can rest at zero current
+xam ag vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xad ag ag vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xas vbpc ag vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* weak diode, so the main device keeps about its vdsat across the cascode
+xbd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* integrating node replica at ib
+xnm ns vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xnc vbn vbpc ns vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=2 ad=3.48 as=4.06 pd=25.5 ps=30.3
+xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* nmos cascode bias at ib/4
+xkm ks vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xkc vbnc vbpc ks vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xkd vbnc vbnc kx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide diode in weak inversion sets the copy devices' drains near 0.48 v
+xkb kx kx vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+
+* common-mode sinks at ib/2
+xm1m m1x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1c icm1 vbnc m1x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2m m2x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2c icm2 vbnc m2x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3m m3x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3c icm3 vbnc m3x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* test current at ib/16, the whole path gated by te
+* a narrow pmos copy falls in another model bin, so a full-size copy of ib is split over sixteen equal fingers.
+* the foot switches scale with the fingers to keep their drops equal
+xtm ts vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtc td vbpc ts vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=2 ad=3.48 as=4.06 pd=25.5 ps=30.3
+xtdc td vbnc tx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+xtdm tx td tz vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+xtds tz tep vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+xtom ty td tw vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtos tw tep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtoc tg vbnc ty vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtpd tg tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtpo ipf tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtpu tg tep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+cw1 vbp vss 20f
+cw2 vbpc vss 10f
+cw3 vbn vss 10f
+cw4 vbnc vss 10f
+.ends bias_dac
