@@ -7,13 +7,13 @@ import numpy as np
 from robfilt import bench, measure
 
 # fixed once from the trimmed typical run recorded in the datasheet, used at every corner
-K_MHZ_PER_COUNT = 0.4135
+K_MHZ_PER_COUNT = 0.43483
 
 TE_RISE = 200e-9
 STOP = 4.8e-6
 READ_AT = 4.75e-6
 SETTLED = (3.0e-6, 4.6e-6)
-CAPACITANCE_HZ = 300e6
+CAPACITANCE_HZ = 1e9
 
 
 def oscillation(time, wave):
