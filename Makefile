@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices crossings mismatch100 clean
+.PHONY: all cosim sim test signoff devices clean
 
 all: cosim
 
@@ -26,6 +26,9 @@ sim: cosim
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
+
+devices:
+	$(PYTHON) -m benches.devices
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)

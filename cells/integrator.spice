@@ -8,7 +8,8 @@ xmdp2 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.
 xmdn1 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdn2 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cross pair cancels the diode gm; wider by the vds it loses under its cascode
+* cross pair cancels the diode gm
+* 3.75% wider than the diode for the drain voltage it loses under its cascode
 xmxp1 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.3 l=2 ad=2.41 as=2.41 pd=17.18 ps=17.18
 xmxp2 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.3 l=2 ad=2.41 as=2.41 pd=17.18 ps=17.18
 xmxn1 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.3 l=2 ad=2.41 as=2.41 pd=17.18 ps=17.18
@@ -16,7 +17,7 @@ xmxn2 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.3 l=2 ad=2.41 as=2.41 pd=1
 xmcxp inp vbnc cxp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33 ps=49
 xmcxn inn vbnc cxn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33 ps=49
 
-* output copies, short for small gate load on the node
+* output copies, l=1 to keep their gate load off the node
 xm1p c1p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xm1n c1n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xm2p c2p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -43,7 +44,7 @@ xmtn sn cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.5
 xmcsp inp vbpc sp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.75 nf=8 ad=13.92 as=16.24 pd=102 ps=121
 xmcsn inn vbpc sn vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.75 nf=8 ad=13.92 as=16.24 pd=102 ps=121
 
-* cmfb: quarter-size sense copies into a pmos mirror, compared with icm on the error node
+* cmfb sense: quarter copies into a pmos mirror, compared with icm on the error node
 xmsensp cms inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
 xmsensn cms inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
 xmpd cms cms vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

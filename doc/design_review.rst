@@ -1,0 +1,113 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it. The table keeps each
+finding with its failing case, its severity, the fix taken in the circuit, and the test or run
+that covers it. Rows R1 to R12 come from the review of the plan. C1 comes from a second review of
+the plan, made by reading alone. "Not run yet" means that no simulation covers the case so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - THD at 10 MHz, 40 uA and mid code with I_B near 40 uA: each side's linear range is only
+       about +-I_B, so a state of 0.5 I_B gives 1.7 to 2.8% against the 1% row.
+     - serious
+     - I_B of about 80 uA at the typical trim code, so the states stay near 0.25 I_B.
+     - thd at every corner and its 8 samples. The THD against I_B sweep of the model is not run
+       yet, because the model is not built.
+   * - R2
+     - Test mode: a feedback copy with the same curve as the loop copies only stops the
+       oscillation when the loop copies compress, which moves f_osc far from 0.7558 f_c.
+     - serious
+     - pf_branch: a weak-inversion cross pair with a small tail, against a same-side doublet
+       with larger tails, so the net damping is negative only at small amplitude.
+     - count at every corner and its 4 samples, with osc_ratio and amplitude_mv. The crossings
+       are not run yet.
+   * - R3
+     - Integrator gain at slow_cold under mismatch: the residual node conductance of a short
+       diode and cross pair has a sigma near 1% of g_m, and a lone integrator rails from its own
+       offset.
+     - serious
+     - Diode and cross pair at l = 2 um, the cross device cascoded and widened by 3.75% for the
+       drain voltage it loses under its cascode. integ holds the node at balance with a bench dc
+       servo and prints dc_gain_db and the signed node_g_pct.
+     - integ at slow_cold with 8 samples in CI, node_g_pct at every corner. The 100-sample run is
+       not run yet.
+   * - R4
+     - Ripple: the cascode and copy parasitics give 1.6 to 1.9 degrees of excess phase at
+       80 MHz, which raises the ripple above 1 dB.
+     - serious
+     - Copies are steered at their cascode drains, never at a gate, and each MIM capacitor has a
+       res_generic_po lead resistor (99 ohm on INT1 and INT3, 284 ohm on INT2).
+     - integ prints excess_phase_deg at every corner; ac ripple at every corner and sample.
+   * - R5
+     - Count error at tt with the ideal K: excess phase and finite gain move f_c but not f_osc.
+     - serious
+     - K is fixed once from the trimmed typical transistor run and used unchanged at every
+       corner.
+     - count at every corner and its samples.
+   * - R6
+     - Test-mode entry: muting a copy at its gate takes its capacitance off C3.
+     - serious
+     - Drain steering through transmission gates, with a steered replica copy on each muted
+       path, so a node keeps one on and one off gate in both modes.
+     - count prints the INT3 node capacitance with te low and high.
+   * - R7
+     - Counter: a reset through osc-clocked synchronisers never arrives while osc is static.
+     - serious
+     - A low te clears the osc domain asynchronously and is released through two osc flops. The
+       frozen count is copied two clk_ref periods after the window closes.
+     - The d_cosim tests of the counter (two te pulses, te dropped mid-window, a dead osc). The
+       logic bench and the Icarus reset test are not built yet.
+   * - R8
+     - Trim: with N0 = 13 and an exponent of 0.63 to 0.7 the first step exceeds 4%.
+     - moderate
+     - The exponent was measured at 0.41 to 0.5, not 0.63 to 0.7, so N0 = 13 gives a largest
+       step under 4%. The range budget (0.72 and 1.30) is missed and listed as pending.
+     - ac prints code, step_pct, code0_ratio and code31_ratio at every corner.
+   * - R9
+     - Slicer: the output pins sit near VDD, where neither an nfet pair with a pfet load nor a
+       pfet pair can work.
+     - serious
+     - The slicer reads its own small copies of INT3's state on loads near mid-supply, with an
+       nfet pair, an AC-coupled inverter and a gated NOR.
+     - count at every corner. The slicer alone at the crossings is not run yet.
+   * - R10
+     - Parasitic share: at the plan's sizes the unit gates put 74% of C2 on the node.
+     - moderate
+     - The copies are l = 1 um, so the long diode and cross pair carry most of the node's
+       capacitance. C_i is set from the measured node capacitance.
+     - integ prints c_node_ff, c_parasitic_ff and par_share_pct; ac cutoff at every corner.
+   * - R11
+     - Input source with a DC path draws tens of uA from INT1's node and adds to its
+       termination.
+     - moderate
+     - Every bench drives the input through a floating source with 100 kohm across the pins and
+       0.1 pF per pin.
+     - ac, thd, noise, tran and func.
+   * - R12
+     - CMFB stability: neighbouring integrators couple positively in common mode, which a
+       single-integrator bench cannot see.
+     - moderate
+     - integ measures the margin on the whole filter (see C1); tran applies a 50 uA common-mode
+       step into INT2 and prints cm_settle_ns.
+     - integ cmfb_pm_deg; tran startup_ns and cm_settle_ns at every corner.
+   * - C1
+     - The CMFB margin of one integrator overstates the coupled filter's: in the pattern where
+       INT2 moves against INT1 and INT3 the net common-mode conductance is only g_m, so a loop
+       with 60 degrees alone may keep about 30.
+     - serious
+     - The case held: at tt the lone integrator shows 83 degrees, while the whole filter's
+       weakest characteristic locus, whose eigenvector is close to (1, -2, 1), shows 67 degrees
+       in normal mode and 66 in test mode. integ now opens all three loops of the whole filter
+       together at the trim gates, in both modes, and reports the lowest margin of every locus
+       and of the lone integrator as cmfb_pm_deg, against the same 45 degree row.
+     - integ at every corner and its 8 samples at slow_cold (cmfb_pm_single_deg,
+       cmfb_pm_normal_deg, cmfb_pm_test_deg, cmfb_pm_deg); tran cm_settle_ns.

@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each failure met while the circuit was designed, with its cause and the fix taken. Figures come
+from schematic simulations at the corner named.
+
+Integrator gain at slow_cold
+----------------------------
+
+The first integrator gave 26.5 dB at slow_cold against the 36 dB row. The PMOS cascode gate was
+held at a fixed voltage, so at 1.62 V the main source devices sat at the edge of triode and their
+output conductance loaded the integrating node. The cascode gate now comes from a high-swing
+replica in bias_dac that tracks the corner and the code.
+
+Cross device current lost in its cascode
+----------------------------------------
+
+With a w = 16 um cascode over the cross device, about 0.7% of the cross current was lost to the
+cross device's own output conductance, and the residual node conductance spread from +1.7% of g_m
+at slow_cold to -0.1% at fast_hot. The cascode was widened to w = 32 um (nf = 4), which raises the
+cross drain closer to the diode's drain voltage, and the cross device was made 3.75% wider than
+the diode to cancel what remains at nominal.
+
+Ripple from excess phase
+------------------------
+
+Without lead resistors the filter showed 1.25 dB of ripple at tt, because the integrators carry
+about 2 degrees of excess phase at 80 MHz. A res_generic_po resistor in series with each MIM
+capacitor gives the phase lead that cancels it. The values follow R C_mim^2 / C_node, so INT2,
+with the smallest capacitor, takes the largest resistor.
+
+Steering switches loading the nodes
+-----------------------------------
+
+The first transmission gates were sized for a 20 mV drop (five 24 um devices per half). Their
+junctions put about 0.3 pF on the INT2 and INT3 nodes, so the cutoff fell to 53 MHz at code 13 and
+the tuning curve flattened. The drop only takes cascode headroom, so the gates were cut to 4 um
+devices.
+
+Tuning exponent
+---------------
+
+The copy's g_m was measured to rise with current at an exponent of 0.41 to 0.5, not 0.63 to 0.7.
+With N0 = 17 the cutoff range was 0.75 to 1.25 times the typical trim. N0 is now 13, which keeps
+the largest step under 4% but still leaves the range at 0.73 to 1.20. This is listed as pending.
+
+Test-mode amplitude control
+---------------------------
+
+A single degenerated same-side pair in pf_branch left only -10 uS of net conductance at fast_hot,
+less than the loop's own loss, so the oscillator did not start there. The same-side part is now a
+doublet of two pairs with 4:1 widths, whose conductance follows the cross pair's over temperature.
+
+Slicer at fast_hot
+------------------
+
+With a DC-coupled first inverter the slicer missed every edge at fast_hot, because the
+comparator output's DC level moves from mid-supply to near VDD over the corners. The first
+inverter is now AC-coupled through a MIM capacitor and biased at its own trip point by a gated
+replica inverter.
