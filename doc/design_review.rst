@@ -104,7 +104,8 @@ the plan, made by reading alone. "Not run yet" means that no simulation covers t
        INT2 moves against INT1 and INT3 the net common-mode conductance is only g_m, so a loop
        with 60 degrees alone may keep about 30.
      - serious
-     - The case held: at tt the lone integrator shows 83 degrees, while the whole filter's
+     - The case held. In the integ bench (schematic, whole sign-off run at commit cbc0b83) at tt
+       the lone integrator shows 83 degrees, while the whole filter's
        weakest characteristic locus, whose eigenvector is close to (1, -2, 1), shows 67 degrees
        in normal mode and 66 in test mode. integ now opens all three loops of the whole filter
        together at the trim gates, in both modes, and reports the lowest margin of every locus

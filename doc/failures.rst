@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while the circuit was designed, with its cause and the fix taken. Figures come
-from schematic simulations at the corner named.
+from schematic simulations of the benches at the corner named, run on earlier versions of the cells
+while they were designed. Those runs were not kept.
 
 Integrator gain at slow_cold
 ----------------------------
