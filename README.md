@@ -29,28 +29,28 @@ of that run). Corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C, 1.62 V, high R
 fast_hot (ff, 85 C, 1.98 V, low R and C). Mismatch rows use the kit's mismatch models with fixed
 seeds.
 
-| Figure | Limit | Worst value | Where | Range over the runs |
-|---|---|---|---|---|
-| Cutoff after trim (MHz) | 76 to 84 | 79.57 | tt | 79.57 to 80.37 |
-| Cutoff after trim, 8 samples (MHz) | 76 to 84 | 79.47 | tt sample 4 | 79.47 to 80.39 |
-| Passband ripple (dB) | at most 1.0 | 0.687 | fast_hot | 0.519 to 0.687 |
-| Passband ripple, 8 samples (dB) | at most 1.0 | 0.631 | tt sample 8 | 0.578 to 0.631 |
-| Attenuation at 240 MHz (dB) | at least 26 | 30.62 | slow_cold | 30.62 to 31.38 |
-| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.144 | fast_hot | 0.095 to 0.144 |
-| THD, 8 samples (%) | at most 1 | 0.137 | tt sample 8 | 0.110 to 0.137 |
-| Count error (%) | at most 4 | 2.57 | slow_cold | 0.00 to 2.57 |
-| Count error, 4 samples (%) | at most 4 | 1.30 | tt sample 2 | 0.14 to 1.30 |
-| Power, mid code, oscillator off (mW) | at most 11 | 6.69 | tt | |
-| Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 15.8 | tt | |
-| Integrator DC gain (dB) | at least 36 | 54.0 | slow_cold | |
-| Integrator DC gain, 8 samples (dB) | at least 36 | 44.0 | slow_cold sample 7 | 44.0 to 70.0 |
-| CMFB phase margin, whole filter (deg) | at least 45 | 63.1 | fast_hot | 63.1 to 73.2 |
-| Oscillator start (ns) | at most 800 | 226 | slow_cold | 217 to 226 |
-| Power-up (ns) | at most 1000 | 337 | slow_cold | 223 to 337 |
-| Rejection after a test-mode excursion (dB) | at least 26 | 30.03 | tt | |
-| Rejection from power-up (dB) | at least 26 | 30.55 | slow_cold | 30.55 to 31.31 |
-| Model against transistors (%) | at most 3 | not built | | |
-| Logic bench, reset, setup, hold, route | | not built | | |
+| Figure | Limit | Worst value | Where | Range over the runs | Netlist |
+|---|---|---|---|---|---|
+| Cutoff after trim (MHz) | 76 to 84 | 79.57 | tt | 79.57 to 80.37 | schematic |
+| Cutoff after trim, 8 samples (MHz) | 76 to 84 | 79.47 | tt sample 4 | 79.47 to 80.39 | schematic |
+| Passband ripple (dB) | at most 1.0 | 0.687 | fast_hot | 0.519 to 0.687 | schematic |
+| Passband ripple, 8 samples (dB) | at most 1.0 | 0.631 | tt sample 8 | 0.578 to 0.631 | schematic |
+| Attenuation at 240 MHz (dB) | at least 26 | 30.62 | slow_cold | 30.62 to 31.38 | schematic |
+| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.144 | fast_hot | 0.095 to 0.144 | schematic |
+| THD, 8 samples (%) | at most 1 | 0.137 | tt sample 8 | 0.110 to 0.137 | schematic |
+| Count error (%) | at most 4 | 2.57 | slow_cold | 0.00 to 2.57 | schematic |
+| Count error, 4 samples (%) | at most 4 | 1.30 | tt sample 2 | 0.14 to 1.30 | schematic |
+| Power, mid code, oscillator off (mW) | at most 11 | 6.69 | tt | | schematic |
+| Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 15.8 | tt | | schematic |
+| Integrator DC gain (dB) | at least 36 | 54.0 | slow_cold | | schematic |
+| Integrator DC gain, 8 samples (dB) | at least 36 | 44.0 | slow_cold sample 7 | 44.0 to 70.0 | schematic |
+| CMFB phase margin, whole filter (deg) | at least 45 | 63.1 | fast_hot | 63.1 to 73.2 | schematic |
+| Oscillator start (ns) | at most 800 | 226 | slow_cold | 217 to 226 | schematic |
+| Power-up (ns) | at most 1000 | 337 | slow_cold | 223 to 337 | schematic |
+| Rejection after a test-mode excursion (dB) | at least 26 | 30.03 | tt | | schematic |
+| Rejection from power-up (dB) | at least 26 | 30.55 | slow_cold | 30.55 to 31.31 | schematic |
+| Model against transistors (%) | at most 3 | not built | | | |
+| Logic bench, reset, setup, hold, route | | not built | | | |
 
 The CMFB margin is the lowest of the lone integrator and of every characteristic locus of the
 whole filter's three loops, opened together in normal and in test mode. The lone integrator alone
