@@ -69,8 +69,10 @@ the plan, made by reading alone. "Not run yet" means that no simulation covers t
    * - R8
      - Trim: with N0 = 13 and an exponent of 0.63 to 0.7 the first step exceeds 4%.
      - moderate
-     - The exponent was measured at 0.41 to 0.5, not 0.63 to 0.7, so N0 = 13 gives a largest
-       step under 4%. The range budget (0.72 and 1.30) is missed and listed as pending.
+     - The exponent was measured at 0.48 (tt) and 0.50 (slow_cold) for the copy alone
+       (make devices, doc/devices.rst) and at 0.41 for the cutoff over codes 0 to 31 at tt (ac
+       bench, schematic, whole sign-off run at commit cbc0b83), not 0.63 to 0.7. N0 = 13 gives a
+       largest step under 4%. The range budget (0.72 and 1.30) is missed and listed as pending.
      - ac prints code, step_pct, code0_ratio and code31_ratio at every corner.
    * - R9
      - Slicer: the output pins sit near VDD, where neither an nfet pair with a pfet load nor a

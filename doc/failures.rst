@@ -43,7 +43,8 @@ Tuning exponent
 
 The copy's g_m was measured to rise with current at an exponent of 0.41 to 0.5, not 0.63 to 0.7.
 With N0 = 17 the cutoff range was 0.75 to 1.25 times the typical trim. N0 is now 13, which keeps
-the largest step under 4% but still leaves the range at 0.73 to 1.20. This is listed as pending.
+the largest step under 4% but still leaves the range at 0.73 to 1.20 at tt (ac bench, schematic,
+whole sign-off run at commit cbc0b83). This is listed as pending.
 
 Test-mode amplitude control
 ---------------------------
