@@ -1,7 +1,5 @@
 """ac: trim over all 32 codes, then cutoff, ripple and attenuation at the chosen code."""
 
-import sys
-
 from robfilt import bench, measure
 
 
@@ -21,8 +19,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.SimulationError, ValueError, OSError) as error:
-        print(f"ac: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.guard(main, "ac")

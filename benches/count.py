@@ -1,7 +1,5 @@
 """count: trim, then test mode with the cosimulated counter; cutoff inferred from the count."""
 
-import sys
-
 import numpy as np
 
 from robfilt import bench, measure
@@ -84,8 +82,4 @@ meas tran done_level find v(done) at={READ_AT}
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.SimulationError, ValueError, OSError, KeyError) as error:
-        print(f"count: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.guard(main, "count")

@@ -7,8 +7,6 @@ unity. cmfb_pm_deg is the lowest margin of the lone integrator and of every
 locus in both modes.
 """
 
-import sys
-
 import numpy as np
 
 from robfilt import bench
@@ -137,8 +135,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.SimulationError, ValueError, OSError) as error:
-        print(f"integ: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.guard(main, "integ")

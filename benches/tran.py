@@ -1,7 +1,5 @@
 """tran: trim, then power-up from a supply ramp, a common-mode step and 10 and 240 MHz tones."""
 
-import sys
-
 import numpy as np
 
 from robfilt import bench, measure
@@ -61,8 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.SimulationError, ValueError, OSError) as error:
-        print(f"tran: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.guard(main, "tran")

@@ -8,6 +8,7 @@ SIGNOFF_DIR (the run folder). Any failed simulation raises SimulationError.
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -116,3 +117,12 @@ def largest_step_pct(cutoffs):
     if not steps:
         raise SimulationError("a step needs two codes")
     return max(steps)
+
+
+def guard(main, name):
+    """Run a bench's main; any failed simulation or unreadable result exits non-zero."""
+    try:
+        main()
+    except (SimulationError, ValueError, OSError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
