@@ -1,5 +1,7 @@
 """integ: one integrator at balance (benches/integ.sp), then the cmfb loops of the whole filter.
 
+Both run at the code that the ac trim picks at the corner, found here again.
+
 The filter's three cmfb loops are opened together at the trim gates, in normal
 and in test mode. The loop matrix is taken one injection at a time, and the
 margin of each of its characteristic loci is read where that locus crosses
@@ -13,18 +15,16 @@ from robfilt import bench
 
 LOOPS = (1, 2, 3)
 SWEEP = "ac dec 40 100k 2g"
-# typical trim code, as in the lone-integrator deck
-CODE = 13
 
 
-def single():
+def single(code):
     """Run the plain deck of the lone integrator and return its figures."""
     deck = (bench.ROOT / "benches" / "integ.sp").read_text().split("\n", 1)[1]
     body, control = deck.split(".control", 1)
     control = control.split(".endc", 1)[0].replace("set num_threads=1", "")
-    # the deck's own vdd is a default for running it by hand; the corner's must win
+    # the deck's own vdd and code are defaults for running it by hand; the corner's must win
     lines = [f".include {bench.setting('SIGNOFF_HEADER')}", f".include {bench.setting('SIGNOFF_NETLIST')}", body,
-             f".param vdd={bench.vdd()}"]
+             f".param vdd={bench.vdd()} code={code}"]
     text = bench.run("integ", "\n".join(lines), control)
     return bench.values(text)
 
@@ -42,14 +42,14 @@ def opened_top():
     return path
 
 
-def loop_matrix(te_level):
+def loop_matrix(code, te_level):
     """L[f, j, k] = -v(icm_j) per unit injected at the trim gates of loop k."""
     lines = [
         f".include {bench.setting('SIGNOFF_HEADER')}",
         f".include {bench.setting('SIGNOFF_NETLIST')}",
         f".include {opened_top()}",
         f".include {bench.ROOT / 'benches' / 'fixture.sp'}",
-        f".param code={CODE}",
+        f".param code={code}",
         f"vte te_drv 0 dc {te_level}",
         "iin iinn iinp dc 0",
     ]
@@ -115,7 +115,9 @@ def margins(freq, matrix):
 
 
 def main():
-    figures = single()
+    code, _ = bench.trim(bench.code_sweep())
+    print(f"code = {code}")
+    figures = single(code)
     for name in ("dc_gain_db", "node_g_pct", "excess_phase_deg", "c_node_ff", "c_parasitic_ff",
                  "par_share_pct", "cmfb_pm_deg"):
         if name not in figures or not np.isfinite(figures[name]):
@@ -125,7 +127,7 @@ def main():
 
     lowest = [figures["cmfb_pm_deg"]]
     for mode, level in (("normal", 0.0), ("test", bench.vdd())):
-        freq, matrix = loop_matrix(level)
+        freq, matrix = loop_matrix(code, level)
         found = margins(freq, matrix)
         worst, crossing = min(found)
         lowest.append(worst)

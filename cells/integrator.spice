@@ -60,4 +60,12 @@ cwsp sp vss 10f
 cwsn sn vss 10f
 cwcm icm vss 5f
 cwms cms vss 5f
+cwc1p c1p vss 3f
+cwc1n c1n vss 3f
+cwc2p c2p vss 3f
+cwc2n c2n vss 3f
+cwc3p c3p vss 3f
+cwc3n c3n vss 3f
+cwcxp cxp vss 3f
+cwcxn cxn vss 3f
 .ends
