@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices clean
+.PHONY: all cosim sim test signoff devices mismatch clean
 
 all: cosim
 
@@ -29,6 +29,13 @@ test: cosim
 
 devices:
 	$(PYTHON) -m benches.devices
+
+# 100 fixed seeds of the integ bench at slow_cold, about 10 minutes on 8 cores
+MISMATCH_RUN := $(SIGNOFF) sim $(CONFIG) integ --corner slow_cold --samples 100 --out build/mismatch
+mismatch: cosim
+	$(MISMATCH_RUN) > build/mismatch.log
+	$(PYTHON) -m robfilt.mismatch build/mismatch/spec/integ doc/mismatch.rst \
+		"$(MISMATCH_RUN)" "$$(git rev-parse --short HEAD)"
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
