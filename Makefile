@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices clean
+.PHONY: all cosim sim test signoff devices layout layout-png clean
 
 all: cosim
 
@@ -20,6 +20,20 @@ $(COSIM_DIR)/cutoff_counter_cosim.so: $(COSIM_SRC)
 	verilator --lint-only -Wall $(COSIM_SRC)
 	cd $(COSIM_WORK) && ngspice vlnggen $(addprefix $(CURDIR)/,$(COSIM_SRC)) > vlnggen.log 2>&1
 	mv $(COSIM_WORK)/.so $@
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/integrator.gds
+
+build/gds/integrator.gds: layout/integrator.tcl
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl > build/gds/integrator.log 2>&1 </dev/null
+	test -s $@
+
+# doc/integrator_layout.png is committed; this target remakes it from the built GDS
+layout-png: build/gds/integrator.gds
+	GDS=$< PNG=doc/integrator_layout.png klayout -zz -r layout/png.py
 
 sim: cosim
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0

@@ -53,19 +53,4 @@ xmpe icm cms vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.
 * error node pole sets the cmfb crossover
 xccm icm vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
-* wire loads
-cwip inp vss 15f
-cwin inn vss 15f
-cwsp sp vss 10f
-cwsn sn vss 10f
-cwcm icm vss 5f
-cwms cms vss 5f
-cwc1p c1p vss 3f
-cwc1n c1n vss 3f
-cwc2p c2p vss 3f
-cwc2n c2n vss 3f
-cwc3p c3p vss 3f
-cwc3n c3n vss 3f
-cwcxp cxp vss 3f
-cwcxn cxn vss 3f
 .ends

@@ -1,0 +1,83 @@
+robfilt integ_block: the drawn integrator alone, bench-made bias, held at balance by a bench dc servo
+
+* branch current near the middle of the trim range
+.param ib=90u
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* pmos source replica at ib, diode taken across its cascode
+* a transistor sink, not the bench source itself, so the op cannot leave vbp hundreds of volts low
+xsp1 vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsp2 vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpm ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpc vbp vbpc ps vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=2 ad=3.48 as=4.06 pd=25.5 ps=30.3
+
+* pmos cascode bias from a weak diode at ib/4
+ibpc vbpc vss {ib/4}
+xbd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* nmos cascode bias at ib/4 over a wide weak-inversion diode
+ibnc vdd vbnc {ib/4}
+xkd vbnc vbnc kx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkb kx kx vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+
+* integrating node replica at ib for the landing copies and the cm sink
+ibn vdd vbn {ib}
+xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* common-mode reference sink at ib/2, cmfb loop closed as in the filter
+xm1m m1x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1c icm vbnc m1x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* device under test with int3's capacitor and lead resistor
+xdut vdd vss inp inn o1p o1n o2p o2n o3p o3n vbp vbpc vbnc icm icm integrator
+xrp inp mp sky130_fd_pr__res_generic_po w=2 l=4.1
+xrn inn mn sky130_fd_pr__res_generic_po w=2 l=4.1
+xcp mp vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xcn mn vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+cwp inp vss 20f
+cwn inn vss 20f
+
+* the two copies that land on each node in the filter
+xl1p l1p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xl1n l1n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xl2p l2p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xl2n l2n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xc1p inp vbnc l1p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xc1n inn vbnc l1n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xc2p inp vbnc l2p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xc2n inn vbnc l2n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* outputs held at the diode level and read as currents
+eo vnext vss vbn vss 1
+vo1p vnext o1p 0
+vo1n vnext o1n 0
+vo2p vnext o2p 0
+vo2n vnext o2n 0
+vo3p vnext o3p 0
+vo3n vnext o3n 0
+
+* dc servo, far below the integrator's pole
+ediff sdiff vss inp inn 1
+rservo sdiff sfilt 1meg
+cservo sfilt vss 100
+gservo inp inn sfilt vss 1m
+
+* differential test current
+iin inn inp dc 0 ac 1
+
+.control
+set num_threads=1
+op
+print v(inp) v(inn) v(icm) v(vbp) v(vbpc) v(vbnc)
+ac dec 20 100 10meg
+let gain = (i(vo1p) - i(vo1n)) / 2
+meas ac gain_lf find vr(gain) at=1k
+meas ac gain_db find vdb(gain) at=1k
+let dc_gain_db = gain_db
+let node_g_pct = 100 / gain_lf
+print dc_gain_db node_g_pct
+.endc
+.end
