@@ -105,10 +105,10 @@ proc gate_bar {x l nf ygate} {
     rect m1 [expr {$x - $half}] [expr {$ygate - 0.115}] [expr {$x + $half}] [expr {$ygate + 0.115}]
 }
 
-# dummy: gate contact tied to the stripe on its right
-proc tie_gate {x l ygate} {
+# dummy: gate contact tied to the stripe on its right, the contact above or below the body
+proc tie_gate {x l ygate above} {
     set right [expr {$x + $l / 2.0 + 0.26}]
-    if {$ygate > 0} {
+    if {$above} {
         rect m1 [expr {$x - 0.2}] [expr {$ygate - 0.5}] $right [expr {$ygate + 0.115}]
     } else {
         rect m1 [expr {$x - 0.2}] [expr {$ygate - 0.115}] $right [expr {$ygate + 0.5}]
@@ -123,15 +123,16 @@ set gate_n 0.275
 set gate_p 0.32
 
 set y_a 0
-track a_vss [expr {$y_a - 3 * $pitch}]
-track a_inp [expr {$y_a - 1.5 * $pitch}]
-track a_inn $y_a
-track a_cxp [expr {$y_a + 1.5 * $pitch}]
-track a_cxn [expr {$y_a + 3 * $pitch}]
+track a_inp [expr {$y_a - 3 * $pitch}]
+track a_cxp [expr {$y_a - 1.5 * $pitch}]
+track a_vss $y_a
+track a_cxn [expr {$y_a + 1.5 * $pitch}]
+track a_inn [expr {$y_a + 3 * $pitch}]
 
+# gate tracks of the row below sit under those of the row above, so no two straps cross
 set y [expr {$y_a + $half_pair + $gate_n + 1.2}]
-foreach name {a_vbnc a_inp_gate a_inn_gate b_inp_gate b_inn_gate} {
-    track $name $y
+foreach name {a_inp_gate a_vbnc a_inn_gate gap b_inp_gate b_inn_gate} {
+    if {$name ne "gap"} { track $name $y }
     set y [expr {$y + $pitch}]
 }
 
@@ -146,23 +147,25 @@ set ring_n_top [expr {[ty c_vbnc] + 1.2}]
 set ring_n_bottom [expr {$y_a - $half_pair - 1.8}]
 
 set ring_p_bottom [expr {$ring_n_top + 2.6}]
-track e_vbpc [expr {$ring_p_bottom + 1.2}]
-track e_cms [expr {[ty e_vbpc] + $pitch}]
-set y_e [expr {[ty e_cms] + 0.4 + $gate_p + 0.4}]
-set w_cas_finger [expr {$w_srccas / $nf_srccas}]
-set y 1.0
-foreach name {e_sp e_sn e_inp e_inn e_vdd e_cms_drain e_icm} {
-    track $name [expr {$y_e + $y}]
-    set y [expr {$y + 1.5}]
-}
+track d_cmg [expr {$ring_p_bottom + 1.2}]
+track d_vbp [expr {[ty d_cmg] + $pitch}]
+set y_d [expr {[ty d_vbp] + 0.4 + $gate_p + 0.4}]
+track d_vdd [expr {$y_d + $w_source - 4.0}]
+track d_sp [expr {$y_d + $w_source - 2.5}]
+track d_sn [expr {$y_d + $w_source - 1.0}]
 
-set y_d [expr {$y_e + max($w_cas_finger, $w_mirror) + 1.2}]
-track d_vdd [expr {$y_d + 1.0}]
-track d_sp [expr {$y_d + 2.5}]
-track d_sn [expr {$y_d + 4.0}]
-track d_vbp [expr {$y_d + $w_source + $gate_p + 1.0}]
-track d_cmg [expr {[ty d_vbp] + $pitch}]
-set ring_p_top [expr {[ty d_cmg] + 1.2}]
+set y_e [expr {$y_d + $w_source + 1.2}]
+set w_cas_finger [expr {$w_srccas / $nf_srccas}]
+set h_e [expr {min($w_cas_finger, $w_mirror)}]
+set step [expr {min(1.5, ($h_e - 1.0) / 6.0)}]
+set y 0.5
+foreach name {e_sp e_inp e_sn e_vdd e_inn e_cms_drain e_icm} {
+    track $name [expr {$y_e + $y}]
+    set y [expr {$y + $step}]
+}
+track e_vbpc [expr {$y_e + max($w_cas_finger, $w_mirror) + $gate_p + 1.0}]
+track e_cms [expr {[ty e_vbpc] + $pitch}]
+set ring_p_top [expr {[ty e_cms] + 1.2}]
 
 # diode and cross fingers in one common-centroid row, p and n halves mirrored
 set pair_pitch [expr {$l_pair + 0.58 + $gap}]
@@ -178,7 +181,7 @@ for {set k 0} {$k < $count} {incr k} {
     set ygate [expr {$y_a + $w / 2.0 + $gate_n}]
     tap a_vss $source
     switch $kind {
-        dummy { tap a_vss $drain; tie_gate $x $l_pair $ygate }
+        dummy { tap a_vss $drain; tie_gate $x $l_pair $ygate 1 }
         dp { tap a_inp $drain; strap $x $ygate a_inp_gate }
         dn { tap a_inn $drain; strap $x $ygate a_inn_gate }
         xp { tap a_cxp $drain; strap $x $ygate a_inn_gate }
@@ -235,14 +238,14 @@ for {set k 0} {$k < $count} {incr k} {
     strap $x_cc [expr {$y_c + $w_copycas + $gate_n}] c_vbnc
 }
 
-# pmos cascodes and the cmfb mirror, gates below
+# pmos cascodes and the cmfb mirror above the sources, gates above
 set srccas_half [expr {$nf_srccas * ($l_srccas + 0.29) / 2.0 + 0.145}]
 set x_srccas [expr {$srccas_half + $gap / 2.0}]
 set mirror_half [expr {$l_mirror / 2.0 + 0.29}]
 set x_mirror [expr {$x_srccas + $srccas_half + $gap + $mirror_half}]
-set ygate [expr {$y_e - $gate_p}]
 foreach {side x} [list p [expr {-$x_srccas}] n $x_srccas] {
-    device pfet_01v8_lvt $x [expr {$y_e + $w_cas_finger / 2.0}] w $w_srccas l $l_srccas nf $nf_srccas topc 0
+    device pfet_01v8_lvt $x [expr {$y_e + $w_cas_finger / 2.0}] w $w_srccas l $l_srccas nf $nf_srccas botc 0
+    set ygate [expr {$y_e + $w_cas_finger + $gate_p}]
     set i 0
     foreach stripe [stripes $x $l_srccas $nf_srccas] {
         if {$i % 2 == 0} { tap e_s$side $stripe } else { tap e_in$side $stripe }
@@ -252,26 +255,27 @@ foreach {side x} [list p [expr {-$x_srccas}] n $x_srccas] {
     strap $x $ygate e_vbpc
 }
 foreach {drain_net x} [list e_cms_drain [expr {-$x_mirror}] e_icm $x_mirror] {
-    device pfet_01v8_lvt $x [expr {$y_e + $w_mirror / 2.0}] w $w_mirror l $l_mirror topc 0
+    device pfet_01v8_lvt $x [expr {$y_e + $w_mirror / 2.0}] w $w_mirror l $l_mirror botc 0
+    set ygate [expr {$y_e + $w_mirror + $gate_p}]
     lassign [stripes $x $l_mirror 1] left right
     if {$x < 0} { tap $drain_net $left; tap e_vdd $right } else { tap $drain_net $right; tap e_vdd $left }
     strap $x $ygate e_cms
 }
 
-# pmos sources interdigitated on one centroid, trimmed pair in the middle
+# pmos sources interdigitated on one centroid, trimmed pair in the middle, gates below
 set source_pitch [expr {$l_source + 0.58 + 1.0}]
 set sources {dummy sp sn sn tp tn sp sp sn dummy}
 set count [llength $sources]
 for {set k 0} {$k < $count} {incr k} {
     set kind [lindex $sources $k]
     set x [row_x $count $source_pitch $k]
-    device pfet_01v8_lvt $x [expr {$y_d + $w_source / 2.0}] w $w_source l $l_source botc 0
+    device pfet_01v8_lvt $x [expr {$y_d + $w_source / 2.0}] w $w_source l $l_source topc 0
     lassign [stripes $x $l_source 1] left right
     if {$k < $count / 2} { set drain $left; set source $right } else { set drain $right; set source $left }
-    set ygate [expr {$y_d + $w_source + $gate_p}]
+    set ygate [expr {$y_d - $gate_p}]
     tap d_vdd $source
     switch $kind {
-        dummy { tap d_vdd $drain; tie_gate $x $l_source $ygate }
+        dummy { tap d_vdd $drain; tie_gate $x $l_source $ygate 0 }
         sp - sn { tap d_$kind $drain; strap $x $ygate d_vbp }
         tp { tap d_sp $drain; strap $x $ygate d_cmg }
         tn { tap d_sn $drain; strap $x $ygate d_cmg }
@@ -303,11 +307,11 @@ sky130::draw_contact [expr {2 * $ring_nx - 1.0}] 0 0 0.08 0.17 psd psc li horz
 set x_spine [expr {$ring_nx + 1.5}]
 set spines [dict create \
     inp [list [expr {-$x_spine}] {a_inp a_inp_gate b_inp_gate e_inp}] \
-    vbnc [list [expr {-$x_spine - 1.0}] {a_vbnc c_vbnc}] \
-    sp [list [expr {-$x_spine - 2.0}] {e_sp d_sp}] \
+    vbnc [list [expr {-$x_spine - 2.0}] {a_vbnc c_vbnc}] \
+    sp [list [expr {-$x_spine - 4.0}] {e_sp d_sp}] \
     inn [list $x_spine {a_inn a_inn_gate b_inn_gate e_inn}] \
-    cms [list [expr {$x_spine + 1.0}] {b_cms e_cms e_cms_drain}] \
-    sn [list [expr {$x_spine + 2.0}] {e_sn d_sn}]]
+    cms [list [expr {$x_spine + 2.0}] {b_cms e_cms e_cms_drain}] \
+    sn [list [expr {$x_spine + 4.0}] {e_sn d_sn}]]
 dict for {net spine} $spines {
     lassign $spine x names
     set ys {}
@@ -317,10 +321,10 @@ dict for {net spine} $spines {
 }
 label_at inp m3 -$x_spine [expr {[ty b_inp_gate] + 1.0}]
 label_at inn m3 $x_spine [expr {[ty b_inn_gate] + 1.0}]
-label_at vbnc m3 [expr {-$x_spine - 1.0}] [expr {[ty c_vbnc] - 1.0}]
+label_at vbnc m3 [expr {-$x_spine - 2.0}] [expr {[ty c_vbnc] - 1.0}]
 
 # error capacitor beside the pmos rows, top plate on icm, bottom plate on vdd
-set x_plate [expr {$x_spine + 2.0 + 0.3 + 3.0}]
+set x_plate [expr {$x_spine + 4.0 + 0.3 + 3.0}]
 set x_cap [expr {$x_plate + $w_cap / 2.0 + 0.93}]
 set y_cap [expr {[ty e_vdd] + ([ty e_icm] - [ty e_vdd]) / 2.0}]
 device cap_mim_m3_1 $x_cap $y_cap w $w_cap l $l_cap
