@@ -35,7 +35,7 @@ build/gds/integrator.gds: layout/integrator.tcl
 layout-png: build/gds/integrator.gds
 	GDS=$< PNG=doc/integrator_layout.png klayout -zz -r layout/png.py
 
-sim: cosim
+sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 
 test: cosim
@@ -44,7 +44,7 @@ test: cosim
 devices:
 	$(PYTHON) -m benches.devices
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -25,7 +25,7 @@ set w_cap 24
 set l_cap 24
 
 # wiring
-set track 0.5
+set track_width 0.5
 set pitch 1.0
 set gap 0.8
 
@@ -290,14 +290,13 @@ proc ring {plus contact sub x1 y1 x2 y2} {
         sub_type $sub viagl 100 viagr 100 full_metal 1]]
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
 }
-set ring_px [expr {[row_x 10 $source_pitch 9] + $l_source / 2.0 + 0.29 + 1.5}]
+set ring_px [expr {max(abs([row_x $count $source_pitch 0]) + $l_source / 2.0, $x_mirror + $l_mirror / 2.0) + 0.29 + 1.5}]
 ring psd psc psub -$ring_nx $ring_n_bottom $ring_nx $ring_n_top
 ring nsd nsc nwell -$ring_px $ring_p_bottom $ring_px $ring_p_top
 foreach name {a_vss b_vss} { tap $name -$ring_nx; tap $name $ring_nx }
 foreach name {d_vdd e_vdd} { tap $name -$ring_px; tap $name $ring_px }
 
 # substrate tie across the ring between the copies and their cascodes, in diffusion and local interconnect only
-box values 0 [grid $y_tap]um 0 [grid $y_tap]um
 rect psd -$ring_nx [expr {$y_tap - 0.085}] $ring_nx [expr {$y_tap + 0.085}]
 rect li -$ring_nx [expr {$y_tap - 0.085}] $ring_nx [expr {$y_tap + 0.085}]
 box values 0 [grid $y_tap]um 0 [grid $y_tap]um
@@ -342,8 +341,8 @@ dict for {name info} $tracks {
     set y [dict get $info y]
     set xs [concat [dict get $info taps] [dict get $info spines]]
     if {[llength $xs] == 0} { continue }
-    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {$y - $track / 2.0}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] [expr {$y + $track / 2.0}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {$y - $track_width / 2.0}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] [expr {$y + $track_width / 2.0}]
     foreach x [dict get $info taps] { via1 $x $y }
     foreach x [dict get $info spines] { via2 $x $y }
 }
@@ -351,8 +350,8 @@ label_at vss m2 [expr {-$ring_nx + 0.8}] [ty a_vss]
 label_at vdd m2 [expr {-$ring_px + 0.8}] [ty d_vdd]
 label_at vbpc m2 [expr {-$x_srccas + 0.5}] [ty e_vbpc]
 label_at icm m2 [expr {$x_mirror + 1.5}] [ty e_icm]
-label_at vbp m2 [row_x 10 $source_pitch 1.5] [ty d_vbp]
-label_at cmg m2 [row_x 10 $source_pitch 4.5] [ty d_cmg]
+label_at vbp m2 [row_x $count $source_pitch 1.5] [ty d_vbp]
+label_at cmg m2 [row_x $count $source_pitch 4.5] [ty d_cmg]
 
 gds write build/gds/integrator.gds
 quit -noprompt

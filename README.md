@@ -23,7 +23,7 @@ SystemVerilog counter reads against a 10 MHz tester clock.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by
+Every figure below is from the schematic, before the integrator was drawn, simulated by
 `signoff run signoff/robfilt.toml` at commit cbc0b83 (spec table `build/signoff/robfilt/spec/table.md`
 of that run). Corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C, 1.62 V, high R and C) and
 fast_hot (ff, 85 C, 1.98 V, low R and C). Mismatch rows use the kit's mismatch models with fixed
@@ -64,7 +64,7 @@ code 13, cutoff 79.573 MHz, 183 counts) and is used unchanged at every corner.
 
 | Cell | File | Function |
 |---|---|---|
-| integrator | cells/integrator.spice | balanced integrator, three unit copies, CMFB |
+| integrator | cells/integrator.spice, layout/integrator.tcl | balanced integrator, three unit copies, CMFB; drawn and extracted (doc/layout.rst) |
 | bias_dac | cells/bias_dac.spice | wide-swing bias, I_B = I_u (13 + code), ICM and IPF |
 | steer | cells/steer.spice | transmission gates at a copy's cascode drain |
 | replica | cells/replica.spice | DC replica of a steered copy pair, and its dump |
@@ -88,8 +88,8 @@ code 13, cutoff 79.573 MHz, 183 counts) and is used unchanged at every corner.
 
 ## Tools and use
 
-The project needs ngspice 45 with vlnggen, Verilator, Python 3 with numpy and pytest, GNU make, and
-the sky130A PDK in $PDK_ROOT. Sign-off is the machine's `signoff` command, which the project needs
+The project needs ngspice 45 with vlnggen, Verilator, Python 3 with numpy and pytest, GNU make, Magic,
+KLayout (for the layout picture only) and the sky130A PDK in $PDK_ROOT. Sign-off is the machine's `signoff` command, which the project needs
 and does not ship. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
 
@@ -99,12 +99,14 @@ everything that failed stands in signoff/pending.
 | `make test` | builds the counter library and runs the unit tests (measurement code, counter in d_cosim) |
 | `make signoff` | the whole sign-off run |
 | `make devices` | device data of the integrator, written to doc/devices.rst |
-| `bash .ci/run` | what CI runs: installs the Python packages, `make test`, then `signoff run` on every configuration, and prints signoff/pending |
+| `make layout` | draws the integrator with Magic into build/gds/integrator.gds, which every configuration extracts |
+| `make layout-png` | redraws doc/integrator_layout.png from the built GDS |
+| `bash .ci/run` | what CI runs: installs the Python packages, `make test`, `make layout`, then `signoff run` on every configuration, and prints signoff/pending |
 
 The test command is `make test`.
 
 ## Open items
 
 signoff/pending lists every row and part not met or not built, with its reason. The model, the
-counter's logic bench, reset test and flow, the layout of the integrator, the further planted
+counter's logic bench, reset test and flow, the further planted
 faults, the crossings and the datasheet are still to come.
