@@ -60,3 +60,18 @@ With a DC-coupled first inverter the slicer missed every edge at fast_hot, becau
 comparator output's DC level moves from mid-supply to near VDD over the corners. The first
 inverter is now AC-coupled through a MIM capacitor and biased at its own trip point by a gated
 replica inverter.
+
+Integrator gain under mismatch on the extracted integrator
+----------------------------------------------------------
+
+With the extracted integrator in the filter, one of the eight fixed-seed samples of the integ
+bench at slow_cold gave 34.54 dB against the 36 dB row (samples 34.54 to 66.91 dB,
+`signoff run signoff/robfilt.toml`, extracted). The schematic, without its estimated wire loads,
+gave 40.47 to 57.34 dB over the same eight seeds (`signoff sim ... integ --corner slow_cold
+--samples 8 --schematic`). The
+nominal gain barely moved (48.86 dB extracted, 47.97 dB schematic), and the kit's mismatch is
+drawn per device instance, so the extracted netlist, with its own devices and order, draws other
+values for the same seeds. The failing sample is a draw from the tail of the cancellation
+mismatch (node conductance about 1.9% of g_m), the same tail that the 100-sample run is meant to
+measure. No layout change can move it, because the simulation knows nothing of the matching
+that the common-centroid rows give. It is not fixed yet.
