@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices mismatch clean
+.PHONY: all cosim sim test signoff devices mismatch layout layout-png clean
 
 all: cosim
 
@@ -21,7 +21,21 @@ $(COSIM_DIR)/cutoff_counter_cosim.so: $(COSIM_SRC)
 	cd $(COSIM_WORK) && ngspice vlnggen $(addprefix $(CURDIR)/,$(COSIM_SRC)) > vlnggen.log 2>&1
 	mv $(COSIM_WORK)/.so $@
 
-sim: cosim
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/integrator.gds
+
+build/gds/integrator.gds: layout/integrator.tcl
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl > build/gds/integrator.log 2>&1 </dev/null
+	test -s $@
+
+# doc/integrator_layout.png is committed; this target remakes it from the built GDS
+layout-png: build/gds/integrator.gds
+	GDS=$< PNG=doc/integrator_layout.png klayout -zz -r layout/png.py
+
+sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 
 test: cosim
@@ -32,12 +46,12 @@ devices:
 
 # 100 fixed seeds of the integ bench at slow_cold, about 10 minutes on 8 cores
 MISMATCH_RUN := $(SIGNOFF) sim $(CONFIG) integ --corner slow_cold --samples 100 --out build/mismatch
-mismatch: cosim
+mismatch: cosim layout
 	$(MISMATCH_RUN) > build/mismatch.log
 	$(PYTHON) -m robfilt.mismatch build/mismatch/spec/integ doc/mismatch.rst \
 		"$(MISMATCH_RUN)" "$$(git rev-parse --short HEAD)"
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
