@@ -62,8 +62,8 @@ def loop_matrix(code, te_level):
             f"vinject{loop} inject{loop} 0 dc 0 ac 0",
             f"eload{loop} load{loop}p 0 xdut.xint{loop}.sp 0 1",
             f"eloadn{loop} load{loop}n 0 xdut.xint{loop}.sn 0 1",
-            f"xgate{loop}p load{loop}p xdut.icm{loop} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58",
-            f"xgate{loop}n load{loop}n xdut.icm{loop} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58",
+            f"xgate{loop}p load{loop}p xdut.icm{loop} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58",
+            f"xgate{loop}n load{loop}n xdut.icm{loop} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58",
         ]
     control = []
     for loop in LOOPS:

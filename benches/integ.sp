@@ -12,13 +12,13 @@ vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vte te 0 0
-xbias vdd vss iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn icm icm2 icm3 ipf bias_dac
+xbias vdd vss iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn vbx icm icm2 icm3 ipf bias_dac
 rpf ipf vss 100k
 vicm2 icm2 vss 1
 vicm3 icm3 vss 1
 
 * device under test with int3's capacitor and lead resistor
-xdut vdd vss inp inn o1p o1n o2p o2n o3p o3n vbp vbpc vbnc icm cmg integrator
+xdut vdd vss inp inn o1p o1n o2p o2n o3p o3n vbp vbpc vbnc vbx icm cmg integrator
 xrp inp mp sky130_fd_pr__res_generic_po w=2 l=4.1
 xrn inn mn sky130_fd_pr__res_generic_po w=2 l=4.1
 xcp mp vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
@@ -53,8 +53,8 @@ lbreak icm cmg 1g
 cinject cmg vinject 1
 vinject vinject vss dc 0 ac 0
 es sload vss xdut.sp vss 1
-xgp sload icm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xgn sload icm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xgp sload icm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xgn sload icm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
-.subckt bias_dac vdd vss iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn icm1 icm2 icm3 ipf
+.subckt bias_dac vdd vss iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn vbx icm1 icm2 icm3 ipf
 * fixed share of the branch current, in units
-.param n0=13
+.param n0=17
 
 * input inverters
 xi0p code0n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,52 +59,66 @@ xc4c c4d iref c4x vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=48 ad=13.92 as=13.92
 xc4s vbp code4p c4d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc4d vdd code4n c4d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pmos source replica at ib, diode taken across the cascode
-xpm ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpc vbp vbpc ps vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=2 ad=3.48 as=4.06 pd=25.5 ps=30.3
+* pmos source replica, so every 106 um copy carries i_b = 1.05 times the dac current
+* a plain diode: the lvt threshold is too low at ff and 85 c for a diode taken across a cascode
+xpm vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=101 l=1 ad=29.29 as=29.29 pd=202.58 ps=202.58
 
 * cascode bias for the pmos sources
 * the uncascoded copy feeds the diode sink, so no loop can rest at zero current
-xam ag vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xad ag ag vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xas vbpc ag vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* weak diode, so the main device keeps about its vdsat across the cascode
-xbd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xam ag vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+xad ag ag vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xas vbpc ag vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* weak diode with a fixed 10 ua on top of i_b/4
+* the fixed share keeps the sources well beyond vdsat at the low codes, where the diode alone gives too little
+xbd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=1 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xbm bx iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xbc vbpc iref bx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
 
 * integrating node replica at ib
-xnm ns vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xnc vbn vbpc ns vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=2 ad=3.48 as=4.06 pd=25.5 ps=30.3
+xnm ns vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=106 l=1 ad=30.74 as=30.74 pd=212.58 ps=212.58
+xnc vbn vbpc ns vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=0.75 nf=2 ad=16.82 as=19.62 pd=117.5 ps=140.6
 xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnd2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nmos cascode bias at ib/4
-xkm ks vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xkc vbnc vbpc ks vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xkd vbnc vbnc kx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wide diode in weak inversion sets the copy devices' drains near 0.48 v
+xkm vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+xkd vbnc vbnc kx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* wide diode in weak inversion sets the copy devices' drains near 0.4 v at the top code
 xkb kx kx vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
-* common-mode sinks at ib/2
-xm1m m1x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm1c icm1 vbnc m1x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2m m2x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2c icm2 vbnc m2x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3m m3x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3c icm3 vbnc m3x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cross cascode gate, so the cross drains follow the integrating node
+* the follower drops the node replica by one weak vgs, the cascode replica lifts it back.
+* the replica is regular vt: its threshold step over the lvt cross cascode drifts less with
+* temperature than the follower, which keeps the cancellation residual positive from -40 to 85 c
+xxm vbx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=106 l=4 ad=30.74 as=30.74 pd=212.58 ps=212.58
+xxc vbx vbx xs vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxf vdd vbn xs vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* follower current: 20 ua from iref, plus what the i_b/4 of xxm leaves over the 3/16 i_b sink
+xxs xs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xqm qx iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xqc xs iref qx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+
+* common-mode sinks at ib/8
+xm1m m1x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1c icm1 vbnc m1x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2m m2x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2c icm2 vbnc m2x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3m m3x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3c icm3 vbnc m3x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * test current at ib/16, the whole path gated by te
 * a narrow pmos copy falls in another model bin, so a full-size copy of ib is split over sixteen equal fingers.
 * the foot switches scale with the fingers to keep their drops equal
-xtm ts vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xtc td vbpc ts vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=2 ad=3.48 as=4.06 pd=25.5 ps=30.3
+xtm ts vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=106 l=1 ad=30.74 as=30.74 pd=212.58 ps=212.58
+xtc td vbpc ts vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=0.75 nf=2 ad=16.82 as=19.62 pd=117.5 ps=140.6
 xtdc td vbnc tx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-xtdm tx td tz vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+xtdm tx td tz vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=16 ad=6.96 as=6.96 pd=57.28 ps=57.28
 xtds tz tep vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
 xtom ty td tw vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtos tw tep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtoc tg vbnc ty vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpd tg tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtpo ipf tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtpd tg tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtpo ipf tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtpu tg tep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
@@ -112,4 +126,5 @@ cw1 vbp vss 20f
 cw2 vbpc vss 10f
 cw3 vbn vss 10f
 cw4 vbnc vss 10f
+cw5 vbx vss 10f
 .ends bias_dac

@@ -1,21 +1,23 @@
 * fully balanced current-mode integrator with cmfb
 
-.subckt integrator vdd vss inp inn o1p o1n o2p o2n o3p o3n vbp vbpc vbnc icm cmg
+.subckt integrator vdd vss inp inn o1p o1n o2p o2n o3p o3n vbp vbpc vbnc vbx icm cmg
 
 * diodes, l=2 for gds and matching, two fingers per side
-xmdp1 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdp2 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdn1 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdn2 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the pair runs at 3/4 of the copy current: less residual drift, but enough common-mode
+* conductance that the weakest cmfb mode of the coupled filter keeps its margin
+xmdp1 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdp2 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdn1 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdn2 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cross pair cancels the diode gm
 * 3.75% wider than the diode for the drain voltage it loses under its cascode
-xmxp1 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.3 l=2 ad=2.41 as=2.41 pd=17.18 ps=17.18
-xmxp2 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.3 l=2 ad=2.41 as=2.41 pd=17.18 ps=17.18
-xmxn1 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.3 l=2 ad=2.41 as=2.41 pd=17.18 ps=17.18
-xmxn2 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.3 l=2 ad=2.41 as=2.41 pd=17.18 ps=17.18
-xmcxp inp vbnc cxp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33 ps=49
-xmcxn inn vbnc cxn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33 ps=49
+xmxp1 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
+xmxp2 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
+xmxn1 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
+xmxn2 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
+xmcxp inp vbx cxp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33 ps=49
+xmcxn inn vbx cxn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33 ps=49
 
 * output copies, l=1 to keep their gate load off the node
 xm1p c1p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -31,24 +33,27 @@ xmc2n o2n vbnc c2n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd
 xmc3p o3p vbnc c3p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmc3n o3n vbnc c3n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* high-swing cascode sources, 4 i_b per node, one quarter trimmed by the cmfb
+* high-swing cascode sources, about 3.3 i_b per node
+* the trimmed pair is wider than the fixed ones and carries about 40% of the node current,
+* so the cmfb pulls the error node down quickly at power-up
 * the trim gates have their own pin, so a testbench can open the loop there
-xmsp1 sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmsp2 sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmsp3 sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmtp sp cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmsn1 sn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmsn2 sn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmsn3 sn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmtn sn cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmcsp inp vbpc sp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.75 nf=8 ad=13.92 as=16.24 pd=102 ps=121
-xmcsn inn vbpc sn vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.75 nf=8 ad=13.92 as=16.24 pd=102 ps=121
+xmsp1 sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmsp2 sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmsp3 sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmtp sp cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmsn1 sn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmsn2 sn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmsn3 sn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmtn sn cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmcsp inp vbpc sp vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=0.75 nf=8 ad=55.68 as=64.96 pd=390 ps=468
+xmcsn inn vbpc sn vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=0.75 nf=8 ad=55.68 as=64.96 pd=390 ps=468
 
-* cmfb sense: quarter copies into a pmos mirror, compared with icm on the error node
-xmsensp cms inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
-xmsensn cms inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
+* cmfb sense: sixth-size copies of the diode into a 2:1 pmos mirror, compared with icm on the error node
+* diode length, so the loop holds the diode itself at 3/4 of the replica's i_b
+xmsensp cms inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsensn cms inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpd cms cms vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmpe icm cms vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpe icm cms vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * error node pole sets the cmfb crossover
 xccm icm vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24

@@ -3,13 +3,13 @@
 .subckt robfilt vdd vss iinp iinn iref code0 code1 code2 code3 code4 te clk_ref outp outn
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 done
 
-xbias vdd vss iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn icm1 icm2 icm3 ipf
+xbias vdd vss iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn vbx icm1 icm2 icm3 ipf
 + bias_dac
 
 * leapfrog: int1 on v1, int2 on i2, int3 on v3
-xint1 vdd vss iinp iinn o11p o11n iinp iinn vdd vdd vbp vbpc vbnc icm1 icm1 integrator
-xint2 vdd vss n2p n2n iinp iinn n3n n3p vdd vdd vbp vbpc vbnc icm2 icm2 integrator
-xint3 vdd vss n3p n3n outn outp n2p n2n o33p o33n vbp vbpc vbnc icm3 icm3 integrator
+xint1 vdd vss iinp iinn o11p o11n iinp iinn vdd vdd vbp vbpc vbnc vbx icm1 icm1 integrator
+xint2 vdd vss n2p n2n iinp iinn n3n n3p vdd vdd vbp vbpc vbnc vbx icm2 icm2 integrator
+xint3 vdd vss n3p n3n outn outp n2p n2n o33p o33n vbp vbpc vbnc vbx icm3 icm3 integrator
 
 * integrating capacitors, each behind its phase-lead resistor
 xr1p iinp m1p sky130_fd_pr__res_generic_po w=2 l=4.1
