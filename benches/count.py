@@ -8,6 +8,7 @@ from robfilt import bench, measure
 K_MHZ_PER_COUNT = 0.43483
 
 TE_RISE = 200e-9
+EDGE = 2e-9
 STOP = 4.8e-6
 READ_AT = 4.75e-6
 SETTLED = (3.0e-6, 4.6e-6)
@@ -31,6 +32,50 @@ def oscillation(time, wave):
     return frequency, amplitude, time[reached[0]] - TE_RISE
 
 
+def envelope(time, wave, frequency, amplitude):
+    """Kick and growth time constant of the int3 state after te rises.
+
+    The state is cut into half periods from the end of the te edge, and each piece gives
+    its largest excursion from the settled centre. The kick is the first of them. The time
+    constant is fitted to the pieces below half the settled amplitude, where the limiter is
+    still linear, and is nan when fewer than three lie there.
+    """
+    late = (time >= SETTLED[0]) & (time <= SETTLED[1])
+    centre = (wave[late].max() + wave[late].min()) / 2
+    half = 0.5 / frequency
+    times, heights = [], []
+    for start in np.arange(TE_RISE + EDGE, SETTLED[0] - half, half):
+        piece = np.where((time >= start) & (time < start + half))[0]
+        if len(piece) < 2:
+            raise ValueError(f"too few points in the half period from {start * 1e9:.1f} ns")
+        peak = piece[np.argmax(np.abs(wave[piece] - centre))]
+        times.append(time[peak])
+        heights.append(abs(wave[peak] - centre))
+    times, heights = np.array(times), np.array(heights)
+    if not len(heights):
+        raise ValueError("no half period between te and the settled window")
+    kick = heights[0]
+    large = np.where(heights >= 0.5 * amplitude)[0]
+    small = large[0] if len(large) else len(heights)
+    if small < 3:
+        return kick, float("nan")
+    slope = np.polyfit(times[:small], np.log(heights[:small]), 1)[0]
+    return kick, 1 / slope if slope > 0 else float("nan")
+
+
+def swing_share(difference, total, level):
+    """Peak state current of int3's output copy over its dc current.
+
+    The copy lands on the two load resistors, so the difference of the outputs is twice
+    the state times R_L and the drop below vdd is the dc current times R_L.
+    """
+    state = (difference.max() - difference.min()) / 4
+    drop = level - (total.max() + total.min()) / 4
+    if drop <= 0:
+        raise ValueError(f"the outputs sit {-drop * 1e3:.3g} mV above vdd")
+    return state / drop
+
+
 def main():
     level = bench.vdd()
     sweep = bench.code_sweep()
@@ -49,9 +94,10 @@ let c_test = imag(2 / (v(xdut.n3p) - v(xdut.n3n))) / {omega}
 print c_test
 alter vte dc=0
 
-save xdut.n3p xdut.n3n done {' '.join(f'count{bit}' for bit in range(10))}
+save xdut.n3p xdut.n3n outp outn done {' '.join(f'count{bit}' for bit in range(10))}
 tran 0.2n {STOP} 0 0.2n
 wrdata int3.txt v(xdut.n3p)-v(xdut.n3n)
+wrdata outputs.txt v(outp)-v(outn) v(outp)+v(outn)
 """ + "\n".join(f"meas tran bit{bit} find v(count{bit}) at={READ_AT}" for bit in range(10)) + f"""
 meas tran done_level find v(done) at={READ_AT}
 """
@@ -64,6 +110,10 @@ meas tran done_level find v(done) at={READ_AT}
 
     time, wave = measure.read_wrdata(bench.folder() / "int3.txt", 2)
     frequency, amplitude, start = oscillation(time, wave)
+    kick, growth = envelope(time, wave, frequency, amplitude)
+    out_time, difference, _, total = measure.read_wrdata(bench.folder() / "outputs.txt", 4)
+    late = (out_time >= SETTLED[0]) & (out_time <= SETTLED[1])
+    share = swing_share(difference[late], total[late], level)
     inferred = K_MHZ_PER_COUNT * count * 1e6
     c_normal, c_test = found["c_normal"], found["c_test"]
 
@@ -75,7 +125,11 @@ meas tran done_level find v(done) at={READ_AT}
     print(f"osc_mhz = {frequency / 1e6:.4f}")
     print(f"osc_ratio = {frequency / cutoff:.5f}")
     print(f"amplitude_mv = {amplitude * 1e3:.2f}")
+    print(f"amplitude_ib = {share:.4f}")
     print(f"osc_start_ns = {start * 1e9:.1f}")
+    print(f"kick_mv = {kick * 1e3:.2f}")
+    if np.isfinite(growth):
+        print(f"envelope_tau_ns = {growth * 1e9:.1f}")
     print(f"c_int3_normal_ff = {c_normal * 1e15:.1f}")
     print(f"c_int3_test_ff = {c_test * 1e15:.1f}")
     print(f"c_int3_change_pct = {(c_test / c_normal - 1) * 100:.3f}")

@@ -30,8 +30,4 @@ xsamebp inp inp tb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 xsamebn inn inn tb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwire_ta ta vss 5f
 cwire_tb tb vss 5f
-
-* start kick
-* about 25 fF, so the te edge steps inp by about 20 mV and the oscillation starts near full size
-xkick en inp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends pf_branch

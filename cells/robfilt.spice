@@ -47,6 +47,10 @@ xsb4 vdd vss rbn dumpb n3n te teb steer
 xpf vdd vss n3p n3n ipf tei pf_branch
 xsl vdd vss n3p n3n tei osc slicer
 
+* start kick, opposite te edges on the two int3 nodes
+xkickp n3p tei sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkickn n3n teb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * te buffer
 xti1 teb te vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xti2 teb te vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
