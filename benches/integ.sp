@@ -17,12 +17,12 @@ rpf ipf vss 100k
 vicm2 icm2 vss 1
 vicm3 icm3 vss 1
 
-* device under test with int3's capacitor and lead resistor
+* device under test with int3's capacitor and lead
 xdut vdd vss inp inn o1p o1n o2p o2n o3p o3n vbp vbpc vbnc icm cmg integrator
-xrp inp mp sky130_fd_pr__res_generic_po w=2 l=4.1
-xrn inn mn sky130_fd_pr__res_generic_po w=2 l=4.1
-xcp mp vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xcn mn vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xcp inp mp sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xcn inn mn sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xlp mp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
+xln mn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
 cwp inp vss 20f
 cwn inn vss 20f
 

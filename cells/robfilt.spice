@@ -11,19 +11,21 @@ xint1 vdd vss iinp iinn o11p o11n iinp iinn vdd vdd vbp vbpc vbnc icm1 icm1 inte
 xint2 vdd vss n2p n2n iinp iinn n3n n3p vdd vdd vbp vbpc vbnc icm2 icm2 integrator
 xint3 vdd vss n3p n3n outn outp n2p n2n o33p o33n vbp vbpc vbnc icm3 icm3 integrator
 
-* integrating capacitors, each behind its phase-lead resistor
-xr1p iinp m1p sky130_fd_pr__res_generic_po w=2 l=4.1
-xr1n iinn m1n sky130_fd_pr__res_generic_po w=2 l=4.1
-xr2p n2p m2p sky130_fd_pr__res_generic_po w=2 l=11.8
-xr2n n2n m2n sky130_fd_pr__res_generic_po w=2 l=11.8
-xr3p n3p m3p sky130_fd_pr__res_generic_po w=2 l=4.1
-xr3n n3n m3n sky130_fd_pr__res_generic_po w=2 l=4.1
-xc1p m1p vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xc1n m1n vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xc2p m2p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xc2n m2n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xc3p m3p vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xc3n m3n vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+* integrating capacitors with triode leads under their bottom plates
+* the leads share the diode's l and gate line, so their resistance tracks 1/g_m over corners and codes
+xc1p iinp b1p sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xc1n iinn b1n sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xc2p n2p b2p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc2n n2n b2n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc3p n3p b3p sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xc3n n3n b3n sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xl1p b1p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
+xl1n b1n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
+* int2 has the smaller capacitor, so about three times the resistance
+xl2p b2p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=115 l=2 nf=4 ad=16.68 as=25.01 pd=116.2 ps=174.2
+xl2n b2n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=115 l=2 nf=4 ad=16.68 as=25.01 pd=116.2 ps=174.2
+xl3p b3p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
+xl3n b3n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
 
 * output loads, 1 kohm to vdd
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=1 l=1.9
