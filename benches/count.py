@@ -4,8 +4,10 @@ import numpy as np
 
 from robfilt import bench, measure
 
-# fixed once from the trimmed typical run recorded in the datasheet, used at every corner
-K_MHZ_PER_COUNT = 0.43483
+# f_c / (f_osc x 3.2 us) of one trimmed typical run, used unchanged at every corner:
+# signoff sim signoff/robfilt.toml count --corner tt --samples 0, code 14,
+# f_c 79.431 MHz, f_osc 58.452 MHz
+K_MHZ_PER_COUNT = 0.42466
 
 TE_RISE = 200e-9
 EDGE = 2e-9

@@ -1,33 +1,58 @@
 * start-up and amplitude limit for the int3 test-mode oscillator
-.subckt pf_branch vdd vss inp inn ipf en
+.subckt pf_branch vdd vss inp inn vbpc vbnc en
 
 * en inverter
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ipf mirror, gate line grounded while en is low
-* regular vt keeps the ipf pin inside 0.6 to 1.0 V
-xdiode ipf ipf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpass ipf en bias vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cwire_bias bias vss 5f
+* half copies of each int3 node, on in both modes so the nodes keep their load
+* one pair sets the reference, the other carries the state
+xrefp rcp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xrefn rcn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xrefcp gr vbnc rcp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefcn gr vbnc rcn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsigp scp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xsign scn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xsigcp xp vbnc scp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsigcn xn vbnc scn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* cross-coupled pair, 3.4 x ipf tail
-* weak inversion, so its conductance compresses within about 40 mV per side
-xtailx tx bias vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
-xcrossp inn inp tx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcrossn inp inn tx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-cwire_tx tx vss 5f
+* reference mirror, 2 um fingers at the density of the integrator's sources, so vbpc suits it
+* the signal cancels in the reference; each side gets 7/6 of its half copy's rest current,
+* which puts the clip at a sixth of the copies' own current, and the tail gets 5/6
+xmr pr gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.5 ps=32.1
+xmrc gr vbpc pr vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=12 ad=3.48 as=4.06 pd=27.5 ps=32.1
+xmp pp gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xmpc xp vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.75 nf=7 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xmn pn gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xmnc xn vbpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.75 nf=7 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xmt pt gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7
+xmtc td vbpc pt vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.75 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7
 
-* same-side doublet, two pairs of 2 x ipf with 4:1 widths
-* the built-in offsets stretch the linear range while the conductance keeps the
-* same 1/T dependence as the cross pair, so the amplitude barely moves with temperature
-xtaila ta bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtailb tb bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsameap inp inp ta vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsamean inn inn ta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsamebp inp inp tb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsamebn inn inn tb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-cwire_ta ta vss 5f
-cwire_tb tb vss 5f
+* the excess over the state copy, in a diode that cuts off at the clip
+* regular vt, so the lvt pair above it leaves its tail some headroom
+xdp xp xp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdn xn xn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* pair splitting a fixed tail by the ratio of the two excesses, same side: negative conductance
+* a side takes the whole tail once the other diode cuts off, so both clips are at zero current
+xpairp inp xp cs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairn inn xn cs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail near weak inversion for the low source of the pair
+xtd td td vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xtail cs tg vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xtailon td en tg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtailoff tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* crossed mirrors of the excesses: damping from the same diodes, so its lag matches the pair's
+* past the clip the damping keeps rising while the pair is flat, which pins the amplitude
+xcrossp inn xp sx vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcrossn inp xn sx vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcrosson sx en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads
+cwgr gr vss 5f
+cwxp xp vss 3f
+cwxn xn vss 3f
+cwcs cs vss 3f
+cwsx sx vss 3f
 .ends pf_branch

@@ -46,12 +46,15 @@ xsb3 vdd vss rbp dumpb n3p te teb steer
 xsb4 vdd vss rbn dumpb n3n te teb steer
 
 * oscillator start and amplitude, and its slicer
-xpf vdd vss n3p n3n ipf tei pf_branch
+xpf vdd vss n3p n3n vbpc vbnc tei pf_branch
 xsl vdd vss n3p n3n tei osc slicer
 
+* the limiter no longer uses ipf; a diode keeps its test current flowing
+xipf ipf ipf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * start kick, opposite te edges on the two int3 nodes
-xkickp n3p tei sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xkickn n3n teb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkickp n3p tei sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xkickn n3n teb sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 
 * te buffer
 xti1 teb te vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

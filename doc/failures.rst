@@ -60,3 +60,53 @@ With a DC-coupled first inverter the slicer missed every edge at fast_hot, becau
 comparator output's DC level moves from mid-supply to near VDD over the corners. The first
 inverter is now AC-coupled through a MIM capacitor and biased at its own trip point by a gated
 replica inverter.
+
+Lead resistors tracking the passives
+------------------------------------
+
+The first circuit's poly lead resistors follow the resistor corner, while the excess phase they
+cancel follows the transistors. In the crossings run of the first circuit (integ at the trimmed
+code, schematic) the excess phase ran from -0.58 degrees (85 C, high passives) to +1.30 degrees
+(-40 C, low passives), and ac showed 1.021 dB of ripple at ss, 1.62 V, -40 C, low passives.
+The copy cascodes were first cut from w = 16, l = 0.5 um to w = 8, l = 0.2 um, which took the
+uncompensated excess phase at 80 MHz from 1.9 to 2.5 degrees down to 1.2 to 1.45 degrees; what
+remains is mostly the copies' own channel delay. A scratch copy of the integ deck (lone
+integrator with INT3's capacitor, several lead sizes side by side at the first circuit's trim
+codes, schematic, not kept) then compared triode leads on the MIM's ground side.
+
+With the lead at the copies' length (l = 1 um, gate on VBN) the excess phase at w = 220 um ran
+from -0.21 degrees at slow_cold to +0.37 degrees at ss, 1.62 V, 85 C, low passives. Relative to
+the copies' g_m such a lead loses about a fifth of its resistance from -40 to 85 C. A lead at
+l = 0.5 um was worse (1.15 degrees of spread), and one at the diode's length (l = 2 um) was best
+(0.42 degrees of spread at w = 400 um), leaving the MIM corners as the main term.
+
+At l = 2 um and w = 470 um, integ gave +0.33 degrees at tt. A wider lead has less resistance and
+so gives less lead; the width went the wrong way. At w = 340 um (INT1 and INT3) and 115 um (INT2)
+integ gives -0.257 degrees (ff, 1.62 V, -40 C, high passives) to +0.239 degrees (ss, 1.98 V,
+85 C, low passives) over the sixteen crossings and -0.24 to +0.21 degrees at the locked corners,
+inside +-0.27 degrees with little margin. ac ripple is 0.50 to 0.746 dB over the crossings
+(worst at ss, 1.98 V, -40 C, low passives).
+
+Test-mode limiter in the current domain
+---------------------------------------
+
+Two faults in the limiter as first planned were found by analysis before it was built. A copy
+subtracted from a PMOS source and mirrored by an NMOS diode is inverted twice, so its mirror must
+land on the node that drives the copy; landed on the other node it is damping, not start-up
+current. And the unit copy does not carry exactly I_B: a scratch DC transfer bench of the
+limiter (schematic, not kept) measured 0.966 I_B (ff, 1.62 V, 85 C, low passives) to 1.096 I_B
+(ss, 1.62 V, -40 C, low passives). A clip set by k I_B against f copies would then move by about
+0.13 I_B over the corners, so the reference is taken from the copies themselves, summed over both
+nodes so that the state cancels.
+
+The first limiter built this way had stacked lvt diodes with a splitting pair on top and quarter
+copies. count (schematic) gave an amplitude of 0.24 I_B at tt, 0.32 I_B at slow_cold and 0.13 I_B
+at ff, 1.62 V, 85 C, low passives, where the envelope time constant was 277 ns and the start
+506 ns. The scratch bench showed the limiter lagging the state by 25 to 40 degrees at 60 MHz,
+because a few microamperes drove the diodes' and the pair's gates, and the 1.2 V stack left the
+PMOS reference outputs too little headroom at 1.62 V. The limiter now has one regular-Vt diode per
+side, an lvt pair on a tail from the same reference, and half copies, which lag 6 to 12 degrees.
+
+With 3 x 3 um kick capacitors, count read a start of 0.8 ns at ss, 1.98 V, -40 C, low passives
+and at ff, 1.98 V, -40 C, high passives: the edge itself passed 90% of the settled amplitude.
+The kick capacitors are now 2.3 x 2.3 um.
