@@ -26,10 +26,13 @@ the plan, made by reading alone. "Not run yet" means that no simulation covers t
      - Test mode: a feedback copy with the same curve as the loop copies only stops the
        oscillation when the loop copies compress, which moves f_osc far from 0.7558 f_c.
      - serious
-     - pf_branch: a weak-inversion cross pair with a small tail, against a same-side doublet
-       with larger tails, so the net damping is negative only at small amplitude.
-     - count at every corner and its 4 samples, with osc_ratio and amplitude_mv. The crossings
-       are not run yet.
+     - pf_branch limits in the current domain. Half copies of each INT3 node are compared with
+       7/6 of their own rest current, so each side's excess cuts off a sixth of the copies'
+       current away from rest. A pair splits a tail by the ratio of the two excesses and lands
+       on its own side (negative conductance), and crossed mirrors of the excesses add damping
+       that keeps rising once the pair is clipped, which pins the amplitude.
+     - count at every corner, its 4 samples and the crossings, with osc_ratio, amplitude_mv and
+       amplitude_ib.
    * - R3
      - Integrator gain at slow_cold under mismatch: the residual node conductance of a short
        diode and cross pair has a sigma near 1% of g_m, and a lone integrator rails from its own
@@ -44,14 +47,16 @@ the plan, made by reading alone. "Not run yet" means that no simulation covers t
      - Ripple: the cascode and copy parasitics give 1.6 to 1.9 degrees of excess phase at
        80 MHz, which raises the ripple above 1 dB.
      - serious
-     - Copies are steered at their cascode drains, never at a gate, and each MIM capacitor has a
-       res_generic_po lead resistor (99 ohm on INT1 and INT3, 284 ohm on INT2).
+     - Copies are steered at their cascode drains, never at a gate, and the copy cascodes are
+       short (w = 8, l = 0.2 um). Each MIM's bottom plate goes to VSS through a triode
+       nfet_01v8_lvt at l = 2 um with its gate on VBN (w = 340 um on INT1 and INT3, 115 um on
+       INT2), so the lead follows the transistors.
      - integ prints excess_phase_deg at every corner; ac ripple at every corner and sample.
    * - R5
      - Count error at tt with the ideal K: excess phase and finite gain move f_c but not f_osc.
      - serious
-     - K is fixed once from the trimmed typical transistor run and used unchanged at every
-       corner.
+     - K is fixed once from the trimmed typical transistor run, as its measured cutoff over its
+       measured oscillator frequency times the window, and used unchanged at every corner.
      - count at every corner and its samples.
    * - R6
      - Test-mode entry: muting a copy at its gate takes its capacitance off C3.

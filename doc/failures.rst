@@ -110,3 +110,23 @@ side, an lvt pair on a tail from the same reference, and half copies, which lag 
 With 3 x 3 um kick capacitors, count read a start of 0.8 ns at ss, 1.98 V, -40 C, low passives
 and at ff, 1.98 V, -40 C, high passives: the edge itself passed 90% of the settled amplitude.
 The kick capacitors are now 2.3 x 2.3 um.
+
+The kept limiter was run with count (schematic) at the three locked corners and the sixteen
+crossings. Every one oscillates, with starts of 66 to 208 ns from kicks of 10.6 to 18.2 mV
+(differential) and a swing of 0.186 to 0.252 times the output copy's DC current, which the CMFB
+holds at 0.97 to 1.10 I_B. The growth time constant fitted to the first half periods is 39 to
+106 ns, or 4 to 17% of g_m of net negative damping, except at ss, 1.98 V, -40 C, low passives
+(163 ns), where the kick already sits at 0.36 of the settled swing and the fit spans only the
+limiter's knee. The net negative damping is above the 10% planned at several crossings, because
+it moves with each integrator's residual conductance (review finding 2). The amplitude is set by
+the point where the crossed damping overtakes the clipped pair, not by that margin, so the
+excess only shortens the start.
+
+Wherever the trim lands between 78 and 82 MHz (ten crossings and the locked corners), osc_ratio
+lies within -2.5% and +1.3% of the 0.73589 behind K and the count error is 0.19 to 2.28%. At the
+six 85 C crossings whose cutoff stays at 64.8 to 76.9 MHz (the tuning span of the bias and
+integrator, not this block) osc_ratio is 4.4 to 9.8% high and the count error 4.4 to 9.9%.
+
+The triode leads put about 27 pF of gate on VBN. tran's power-up grew from 220 to 359 ns in the
+first circuit to 376 to 559 ns (schematic, every crossing and locked corner), inside the 1000 ns
+row.

@@ -1,100 +1,80 @@
-pf_branch start-up and amplitude in a behavioural int2/int3 loop
+pf_branch limiter transfer against the int3 state, with the bias at a code
 * run with the corner header copied to hdr.spice in the working directory
 
 .include hdr.spice
+.include ../../cells/bias_dac.spice
 .include ../../cells/pf_branch.spice
-.param gm=0.6m c2=1.4p c3=2p vcm=0.75 gres={0.01*gm} ipfv=5.6u
-.param tev=0 gloop=1 fprobe=57meg
+.param code=13 tev=1
 
 vdd vdd 0 {vdd}
-vref ref 0 {vcm}
+iref vdd iref 10u
+vcode0 code0 0 {vdd*(code-2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vte te 0 {tev*vdd}
+xbias vdd 0 iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn icm icm2 icm3 ipf bias_dac
+xipf ipf ipf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vicm2 icm2 0 1
+vicm3 icm3 0 1
 
-* te and the bias block current into ipf
-vte te 0 pwl(0 {tev*vdd} 50n {tev*vdd} 50.5n {vdd})
-rte te en 1k
-iipf vdd ipf pwl(0 {tev*ipfv} 50n {tev*ipfv} 50.5n {ipfv})
+* common mode where two quarter sense copies carry icm, as int3's cmfb holds it
+xsp cms ncm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
+xsn cms ncm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
+esense sensed 0 vdd 0 0.62
+vsense sensed cms 0
+eicm icmd 0 vdd 0 0.62
+vicm icmd icm 0
+bservo 0 servo i = i(vicm) - i(vsense)
+cservo servo 0 1n
+rservo servo 0 1g
+ecm ncm 0 servo 0 1
 
-* int2 and int3 nodes with residual conductance
-c2p a2p 0 {c2}
-c2n a2n 0 {c2}
-c3p a3p 0 {c3}
-c3n a3n 0 {c3}
-r2p a2p ref {1/gres}
-r2n a2n ref {1/gres}
-r3p a3p ref {1/gres}
-r3n a3n ref {1/gres}
+* int3 nodes around that common mode, and unit copies that read the state
+vstate state 0 0
+bp n3p 0 v = v(ncm) + v(state)/2
+bn n3n 0 v = v(ncm) - v(state)/2
+xup cup n3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xun cun n3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xucp up vbnc cup 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xucn un vbnc cun 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vup up 0 0.75
+vun un 0 0.75
 
-* stiff common-mode servo, blind to the differential signal
-ecm2 cm2 0 vol='(v(a2p)+v(a2n))/2'
-ecm3 cm3 0 vol='(v(a3p)+v(a3n))/2'
-gs2p 0 a2p ref cm2 10m
-gs2n 0 a2n ref cm2 10m
-gs3p 0 a3p ref cm3 10m
-gs3n 0 a3n ref cm3 10m
-
-* copy currents, int2 into int3 crossed and int3 into int2 same side
-g3p a3p 0 a2n ref {gloop*gm}
-g3n a3n 0 a2p ref {gloop*gm}
-g2p a2p 0 a3p ref {gloop*gm}
-g2n a2n 0 a3n ref {gloop*gm}
-
-* differential probe for the conductance run
-iacp 0 a3p dc 0 ac 1
-iacn 0 a3n dc 0 ac 1 180
-
-* current sense into the branch
-vsp a3p xp 0
-vsn a3n xn 0
-xdut vdd 0 xp xn ipf en pf_branch
+* limiter, landing currents measured
+vlp n3p lp 0
+vln n3n ln 0
+xdut vdd 0 lp ln vbpc vbnc te pf_branch
 
 .control
 set num_threads=1
+op
+let rest = -i(vup)
+let ib = @m.xbias.xpm.msky130_fd_pr__pfet_01v8_lvt[id]
+let copy_over_ib = rest/abs(ib)
+set restv = $&rest
+echo "copy_over_ib = $&copy_over_ib"
 
-* branch admittance per side with the loop open, en low then high
-alterparam gloop=0
-foreach state 0 1
- alterparam tev=$state
- reset
- op
- let idc_ua = 1e6*(i(vsp) + i(vsn))
- set idc = "$&idc_ua"
- let vipf = v(ipf)
- set vpin = "$&vipf"
- ac lin 1 57meg 57meg
- let yp = 1/v(a3p)
- let yn = -1/v(a3n)
- let g_us = 1e6*(real(yp + yn)/2 - 0.01*0.6m)
- let cp_ff = 1e15*(imag(yp)/(2*pi*57e6) - 2p)
- let cn_ff = 1e15*(imag(yn)/(2*pi*57e6) - 2p)
- let c_avg = (cp_ff + cn_ff)/2
- set cadd = "$&c_avg"
- echo "en=$state idc_ua=$idc v_ipf=$vpin g_net_us=$&g_us c_added_inp_ff=$&cp_ff c_added_inn_ff=$&cn_ff"
-end
-
-* start-up transient
-alterparam gloop=1
-alterparam tev=0
-reset
-tran 20p 2u 0 20p
-let vside = (v(a3p) - v(a3n))/2
-meas tran vmax max vside from=1.8u to=2u
-meas tran vmin min vside from=1.8u to=2u
-let amp = (vmax - vmin)/2
-let thr = 0.9*amp
-meas tran t90 when vside=$&thr rise=1 from=50n
-meas tran ta when vside=0 rise=1 from=1.5u
-meas tran tb when vside=0 rise=11 from=1.5u
-let osc_start_ns = 1e9*(t90 - 50n)
-let amplitude_mv = 1000*amp
-let f_osc_mhz = 10/(tb - ta)/1e6
-let f_lin_mhz = 0.6m/(2*pi*sqrt(1.4p*2p))/1e6
-let f_err_pct = 100*(f_osc_mhz/f_lin_mhz - 1)
-
-* the same check with the branch's own loading added to c3
-let f_load_mhz = 0.6m/(2*pi*sqrt(1.4p*(2p + $cadd*1f)))/1e6
-let f_err_load_pct = 100*(f_osc_mhz/f_load_mhz - 1)
-echo "osc_start_ns=$&osc_start_ns amplitude_mv=$&amplitude_mv"
-echo "f_osc_mhz=$&f_osc_mhz f_lin_mhz=$&f_lin_mhz f_err_pct=$&f_err_pct"
-echo "f_load_mhz=$&f_load_mhz f_err_load_pct=$&f_err_load_pct"
+* state over about four clip distances either way
+save all @m.xdut.xdp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdn.msky130_fd_pr__nfet_01v8[id]
+dc vstate -0.15 0.15 0.0005
+let x = -(i(vup) - i(vun))/2/$restv
+let y = (i(vlp) - i(vln))/2/$restv
+let dp = @m.xdut.xdp.msky130_fd_pr__nfet_01v8[id]
+let dn = @m.xdut.xdn.msky130_fd_pr__nfet_01v8[id]
+let dp_rest = dp[300]
+let cut = 0.02*dp_rest
+meas dc knee_pos find x when dp=$&cut fall=1
+meas dc knee_neg find x when dn=$&cut rise=1
+meas dc y_lo find y at=-0.002
+meas dc y_hi find y at=0.002
+meas dc x_lo find x at=-0.002
+meas dc x_hi find x at=0.002
+let g0 = -(y_hi - y_lo)/(x_hi - x_lo)
+echo "knee_pos = $&knee_pos"
+echo "knee_neg = $&knee_neg"
+echo "g0 = $&g0"
+wrdata pf_branch_tb.txt x y
 .endc
 .end

@@ -56,9 +56,10 @@ The CMFB margin is the lowest of the lone integrator and of every characteristic
 whole filter's three loops, opened together in normal and in test mode. The lone integrator alone
 shows 83 to 85 degrees; the whole filter in test mode sets the worst case.
 
-The count's K is 0.43483 MHz per count. It was fixed once from the trimmed typical run of the
-count bench at commit 49d51e2 (`signoff sim signoff/robfilt.toml count --corner tt --samples 0`:
-code 13, cutoff 79.573 MHz, 183 counts) and is used unchanged at every corner.
+The count's K is 0.42466 MHz per count, used unchanged at every corner. It is the measured cutoff
+over the measured oscillator frequency times the 3.2 us window, taken from one trimmed typical run
+of the count bench (`signoff sim signoff/robfilt.toml count --corner tt --samples 0`, schematic:
+code 14, cutoff 79.431 MHz, oscillator 58.452 MHz), so the count's quantisation enters only once.
 
 ## Blocks
 
@@ -68,9 +69,9 @@ code 13, cutoff 79.573 MHz, 183 counts) and is used unchanged at every corner.
 | bias_dac | cells/bias_dac.spice | wide-swing bias, I_B = I_u (13 + code), ICM and IPF |
 | steer | cells/steer.spice | transmission gates at a copy's cascode drain |
 | replica | cells/replica.spice | DC replica of a steered copy pair, and its dump |
-| pf_branch | cells/pf_branch.spice | test-mode start and amplitude limit on INT3 |
+| pf_branch | cells/pf_branch.spice | test-mode negative conductance on INT3, clipped in the current domain |
 | slicer | cells/slicer.spice | INT3 state to a logic clock |
-| robfilt | cells/robfilt.spice | top level, capacitors, loads, counter in d_cosim |
+| robfilt | cells/robfilt.spice | top level, capacitors with triode leads, start kick, loads, counter in d_cosim |
 | cutoff_counter | rtl/cutoff_counter.sv | counts osc over 32 clk_ref periods |
 
 ## Pins
