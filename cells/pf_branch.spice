@@ -16,17 +16,17 @@ xsign scn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9
 xsigcp xp vbnc scp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsigcn xn vbnc scn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reference mirror, 2 um fingers at the density of the integrator's sources, so vbpc suits it
+* reference mirror, 8.5 um fingers at the density of the integrator's sources, so vbpc suits it
 * the signal cancels in the reference; each side gets 7/6 of its half copy's rest current,
 * which puts the clip at a sixth of the copies' own current, and the tail gets 5/6
-xmr pr gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.5 ps=32.1
-xmrc gr vbpc pr vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=12 ad=3.48 as=4.06 pd=27.5 ps=32.1
-xmp pp gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.3 ps=18.3
-xmpc xp vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.75 nf=7 ad=2.32 as=2.32 pd=18.3 ps=18.3
-xmn pn gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.3 ps=18.3
-xmnc xn vbpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.75 nf=7 ad=2.32 as=2.32 pd=18.3 ps=18.3
-xmt pt gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7
-xmtc td vbpc pt vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.75 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7
+xmr pr gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102.0 l=1 nf=12 ad=14.79 as=17.25 pd=105.5 ps=122.5
+xmrc gr vbpc pr vdd sky130_fd_pr__pfet_01v8_lvt w=102.0 l=0.75 nf=12 ad=14.79 as=17.25 pd=105.5 ps=122.5
+xmp pp gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=59.5 l=1 nf=7 ad=9.86 as=9.86 pd=71.5 ps=71.5
+xmpc xp vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt w=59.5 l=0.75 nf=7 ad=9.86 as=9.86 pd=71.5 ps=71.5
+xmn pn gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=59.5 l=1 nf=7 ad=9.86 as=9.86 pd=71.5 ps=71.5
+xmnc xn vbpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=59.5 l=0.75 nf=7 ad=9.86 as=9.86 pd=71.5 ps=71.5
+xmt pt gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42.5 l=1 nf=5 ad=7.39 as=7.39 pd=54.5 ps=54.5
+xmtc td vbpc pt vdd sky130_fd_pr__pfet_01v8_lvt w=42.5 l=0.75 nf=5 ad=7.39 as=7.39 pd=54.5 ps=54.5
 
 * the excess over the state copy, in a diode that cuts off at the clip
 * regular vt, so the lvt pair above it leaves its tail some headroom
