@@ -2,24 +2,29 @@
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
 
 # device sizes, as in cells/integrator.spice
-set w_diode 8
-set w_cross 8.3
+set w_diode 6
+set w_cross 6.225
 set l_pair 2
 set w_crosscas 32
 set nf_crosscas 4
 set l_crosscas 0.5
 set w_copy 9
 set l_copy 1
-set w_copycas 16
-set l_copycas 0.5
-set w_sense 2.25
-set l_sense 1
-set w_source 24
+set w_copycas 8
+set l_copycas 0.2
+set w_sense 2
+set l_sense 2
+set w_source 72
+set nf_source 3
+set w_trim 96
+set nf_trim 4
 set l_source 1
-set w_srccas 96
-set nf_srccas 8
+set w_srccas 384
+set nf_srccas 16
 set l_srccas 0.75
-set w_mirror 12
+set w_mirror_diode 12
+set nf_mirror_diode 2
+set w_mirror_out 6
 set l_mirror 1
 set w_cap 24
 set l_cap 24
@@ -119,51 +124,60 @@ proc row_x {count pitch index} { return [expr {($index - ($count - 1) / 2.0) * $
 
 # vertical placement, bottom to top
 set half_pair [expr {max($w_diode, $w_cross) / 2.0}]
+set half_row [expr {max($half_pair, $w_crosscas / $nf_crosscas / 2.0)}]
 set gate_n 0.275
 set gate_p 0.32
 
+# drain tracks stay inside the narrower finger, so every tap lands on its stripe
 set y_a 0
-track a_inp [expr {$y_a - 3 * $pitch}]
-track a_cxp [expr {$y_a - 1.5 * $pitch}]
+set reach [expr {min($w_diode, $w_cross) / 2.0 - 0.6}]
+track a_inp [expr {$y_a - $reach}]
+track a_cxp [expr {$y_a - $reach / 2.0}]
 track a_vss $y_a
-track a_cxn [expr {$y_a + 1.5 * $pitch}]
-track a_inn [expr {$y_a + 3 * $pitch}]
+track a_cxn [expr {$y_a + $reach / 2.0}]
+track a_inn [expr {$y_a + $reach}]
 
 # gate tracks of the row below sit under those of the row above, so no two straps cross
-set y [expr {$y_a + $half_pair + $gate_n + 1.2}]
-foreach name {a_inp_gate a_vbnc a_inn_gate gap b_inp_gate b_inn_gate} {
+set y [expr {$y_a + $half_row + $gate_n + 1.2}]
+foreach name {a_inp_gate a_vbx a_inn_gate gap b_inp_gate b_inn_gate} {
     if {$name ne "gap"} { track $name $y }
     set y [expr {$y + $pitch}]
 }
 
 set y_b [expr {$y + 0.3 + $gate_n}]
 track b_vss [expr {$y_b + 0.55}]
-track b_cms [expr {$y_b + 1.7}]
+track b_cms [expr {$y_b + 1.5}]
 
 set y_tap [expr {$y_b + $w_copy + 0.7}]
 set y_c [expr {$y_b + $w_copy + 1.4}]
 track c_vbnc [expr {$y_c + $w_copycas + $gate_n + 1.0}]
 set ring_n_top [expr {[ty c_vbnc] + 1.2}]
-set ring_n_bottom [expr {$y_a - $half_pair - 1.8}]
+set ring_n_bottom [expr {$y_a - $half_row - 1.8}]
+
+# pmos fingers: one height for the sources and dummies, one for the cascodes
+set h_source [expr {$w_source / $nf_source}]
+if {$w_trim / $nf_trim != $h_source} { error "trimmed and fixed source fingers differ" }
+set h_srccas [expr {$w_srccas / $nf_srccas}]
+set h_mirror [expr {$w_mirror_diode / $nf_mirror_diode}]
+if {$w_mirror_out != $h_mirror} { error "mirror fingers differ" }
 
 set ring_p_bottom [expr {$ring_n_top + 2.6}]
 track d_cmg [expr {$ring_p_bottom + 1.2}]
 track d_vbp [expr {[ty d_cmg] + $pitch}]
 set y_d [expr {[ty d_vbp] + 0.4 + $gate_p + 0.4}]
-track d_vdd [expr {$y_d + $w_source - 4.0}]
-track d_sp [expr {$y_d + $w_source - 2.5}]
-track d_sn [expr {$y_d + $w_source - 1.0}]
+track d_vdd [expr {$y_d + $h_source - 4.0}]
+track d_sp [expr {$y_d + $h_source - 2.5}]
+track d_sn [expr {$y_d + $h_source - 1.0}]
 
-set y_e [expr {$y_d + $w_source + 1.2}]
-set w_cas_finger [expr {$w_srccas / $nf_srccas}]
-set h_e [expr {min($w_cas_finger, $w_mirror)}]
-set step [expr {min(1.5, ($h_e - 1.0) / 6.0)}]
+# the mirror's three tracks lowest, inside its short fingers; inp and inn kept apart
+set y_e [expr {$y_d + $h_source + 1.2}]
+set step [expr {min(1.5, ($h_mirror - 1.0) / 2.0)}]
 set y 0.5
-foreach name {e_sp e_inp e_sn e_vdd e_inn e_cms_drain e_icm} {
+foreach name {e_cms_drain e_icm e_vdd e_inp e_sp e_sn e_inn} {
     track $name [expr {$y_e + $y}]
     set y [expr {$y + $step}]
 }
-track e_vbpc [expr {$y_e + max($w_cas_finger, $w_mirror) + $gate_p + 1.0}]
+track e_vbpc [expr {$y_e + max($h_srccas, $h_mirror) + $gate_p + 1.0}]
 track e_cms [expr {[ty e_vbpc] + $pitch}]
 set ring_p_top [expr {[ty e_cms] + 1.2}]
 
@@ -202,12 +216,12 @@ foreach {side x} [list p [expr {-$x_cas}] n $x_cas] {
     }
     set ygate [expr {$y_a + $w_cas / 2.0 + $gate_n}]
     gate_bar $x $l_crosscas $nf_crosscas $ygate
-    strap $x $ygate a_vbnc
+    strap $x $ygate a_vbx
 }
 set ring_nx [expr {$x_cas + $cas_half + 1.5}]
 
 # output and sense copies, each side on its own gate net, mirrored about the centre
-set copy_pitch [expr {$l_copy + 0.58 + 1.0}]
+set copy_pitch [expr {max($l_copy, $l_sense) + 0.58 + 1.0}]
 set copies {3p 2n 1p sp sn 1n 2p 3n}
 set count [llength $copies]
 for {set k 0} {$k < $count} {incr k} {
@@ -239,13 +253,12 @@ for {set k 0} {$k < $count} {incr k} {
 }
 
 # pmos cascodes and the cmfb mirror above the sources, gates above
-set srccas_half [expr {$nf_srccas * ($l_srccas + 0.29) / 2.0 + 0.145}]
+proc half_width {l nf} { return [expr {$nf * ($l + 0.29) / 2.0 + 0.145}] }
+set srccas_half [half_width $l_srccas $nf_srccas]
 set x_srccas [expr {$srccas_half + $gap / 2.0}]
-set mirror_half [expr {$l_mirror / 2.0 + 0.29}]
-set x_mirror [expr {$x_srccas + $srccas_half + $gap + $mirror_half}]
 foreach {side x} [list p [expr {-$x_srccas}] n $x_srccas] {
-    device pfet_01v8_lvt $x [expr {$y_e + $w_cas_finger / 2.0}] w $w_srccas l $l_srccas nf $nf_srccas botc 0
-    set ygate [expr {$y_e + $w_cas_finger + $gate_p}]
+    device pfet_01v8_lvt $x [expr {$y_e + $h_srccas / 2.0}] w $w_srccas l $l_srccas nf $nf_srccas botc 0
+    set ygate [expr {$y_e + $h_srccas + $gate_p}]
     set i 0
     foreach stripe [stripes $x $l_srccas $nf_srccas] {
         if {$i % 2 == 0} { tap e_s$side $stripe } else { tap e_in$side $stripe }
@@ -254,33 +267,59 @@ foreach {side x} [list p [expr {-$x_srccas}] n $x_srccas] {
     gate_bar $x $l_srccas $nf_srccas $ygate
     strap $x $ygate e_vbpc
 }
-foreach {drain_net x} [list e_cms_drain [expr {-$x_mirror}] e_icm $x_mirror] {
-    device pfet_01v8_lvt $x [expr {$y_e + $w_mirror / 2.0}] w $w_mirror l $l_mirror botc 0
-    set ygate [expr {$y_e + $w_mirror + $gate_p}]
-    lassign [stripes $x $l_mirror 1] left right
-    if {$x < 0} { tap $drain_net $left; tap e_vdd $right } else { tap $drain_net $right; tap e_vdd $left }
+
+# mirror: diode on the left, output on the right, vdd on the even stripes
+set x_mirror_diode [expr {-$x_srccas - $srccas_half - $gap - [half_width $l_mirror $nf_mirror_diode]}]
+set x_mirror_out [expr {$x_srccas + $srccas_half + $gap + [half_width $l_mirror 1]}]
+foreach {drain_net x w nf} [list e_cms_drain $x_mirror_diode $w_mirror_diode $nf_mirror_diode \
+        e_icm $x_mirror_out $w_mirror_out 1] {
+    device pfet_01v8_lvt $x [expr {$y_e + $h_mirror / 2.0}] w $w l $l_mirror nf $nf botc 0
+    set ygate [expr {$y_e + $h_mirror + $gate_p}]
+    set i 0
+    foreach stripe [stripes $x $l_mirror $nf] {
+        if {$i % 2 == 0} { tap e_vdd $stripe } else { tap $drain_net $stripe }
+        incr i
+    }
+    gate_bar $x $l_mirror $nf $ygate
     strap $x $ygate e_cms
 }
 
-# pmos sources interdigitated on one centroid, trimmed pair in the middle, gates below
-set source_pitch [expr {$l_source + 0.58 + 1.0}]
+# pmos sources interdigitated about the centre, trimmed pair in the middle, gates below
+# the halves are mirrored stripe by stripe, so odd finger counts keep the symmetry
 set sources {dummy sp sn sn tp tn sp sp sn dummy}
 set count [llength $sources]
+set fingers_of [dict create dummy 1 sp $nf_source sn $nf_source tp $nf_trim tn $nf_trim]
+set row_width [expr {($count - 1) * $gap}]
+foreach kind $sources { set row_width [expr {$row_width + 2 * [half_width $l_source [dict get $fingers_of $kind]]}] }
+set x_left [expr {-$row_width / 2.0}]
+set source_x {}
 for {set k 0} {$k < $count} {incr k} {
     set kind [lindex $sources $k]
-    set x [row_x $count $source_pitch $k]
-    device pfet_01v8_lvt $x [expr {$y_d + $w_source / 2.0}] w $w_source l $l_source topc 0
-    lassign [stripes $x $l_source 1] left right
-    if {$k < $count / 2} { set drain $left; set source $right } else { set drain $right; set source $left }
+    set nf [dict get $fingers_of $kind]
+    set half [half_width $l_source $nf]
+    set x [expr {$x_left + $half}]
+    set x_left [expr {$x + $half + $gap}]
+    lappend source_x $x
+    device pfet_01v8_lvt $x [expr {$y_d + $h_source / 2.0}] w [expr {$nf * $h_source}] l $l_source nf $nf topc 0
     set ygate [expr {$y_d - $gate_p}]
-    tap d_vdd $source
     switch $kind {
-        dummy { tap d_vdd $drain; tie_gate $x $l_source $ygate 0 }
-        sp - sn { tap d_$kind $drain; strap $x $ygate d_vbp }
-        tp { tap d_sp $drain; strap $x $ygate d_cmg }
-        tn { tap d_sn $drain; strap $x $ygate d_cmg }
+        dummy { set drain_net d_vdd }
+        sp - tp { set drain_net d_sp }
+        sn - tn { set drain_net d_sn }
+    }
+    set i 0
+    foreach stripe [stripes $x $l_source $nf] {
+        set role [expr {$k < $count / 2 ? $nf - $i : $i}]
+        if {$role % 2 == 0} { tap d_vdd $stripe } else { tap $drain_net $stripe }
+        incr i
+    }
+    switch $kind {
+        dummy { tie_gate $x $l_source $ygate 0 }
+        sp - sn { gate_bar $x $l_source $nf $ygate; strap $x $ygate d_vbp }
+        tp - tn { gate_bar $x $l_source $nf $ygate; strap $x $ygate d_cmg }
     }
 }
+set source_half [expr {$row_width / 2.0}]
 
 # guard rings: substrate ties around the nmos rows, well ties around the pmos rows
 proc ring {plus contact sub x1 y1 x2 y2} {
@@ -290,7 +329,8 @@ proc ring {plus contact sub x1 y1 x2 y2} {
         sub_type $sub viagl 100 viagr 100 full_metal 1]]
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
 }
-set ring_px [expr {max(abs([row_x $count $source_pitch 0]) + $l_source / 2.0, $x_mirror + $l_mirror / 2.0) + 0.29 + 1.5}]
+set mirror_edge [expr {max(-$x_mirror_diode + [half_width $l_mirror $nf_mirror_diode], $x_mirror_out + [half_width $l_mirror 1])}]
+set ring_px [expr {max($source_half, $mirror_edge) + 0.145 + 1.5}]
 ring psd psc psub -$ring_nx $ring_n_bottom $ring_nx $ring_n_top
 ring nsd nsc nwell -$ring_px $ring_p_bottom $ring_px $ring_p_top
 foreach name {a_vss b_vss} { tap $name -$ring_nx; tap $name $ring_nx }
@@ -303,10 +343,9 @@ box values 0 [grid $y_tap]um 0 [grid $y_tap]um
 sky130::draw_contact [expr {2 * $ring_nx - 1.0}] 0 0 0.08 0.17 psd psc li horz
 
 # metal3 spines between the rows, outside the rings
-set x_spine [expr {$ring_nx + 1.5}]
+set x_spine [expr {max($ring_nx, $ring_px) + 1.5}]
 set spines [dict create \
     inp [list [expr {-$x_spine}] {a_inp a_inp_gate b_inp_gate e_inp}] \
-    vbnc [list [expr {-$x_spine - 2.0}] {a_vbnc c_vbnc}] \
     sp [list [expr {-$x_spine - 4.0}] {e_sp d_sp}] \
     inn [list $x_spine {a_inn a_inn_gate b_inn_gate e_inn}] \
     cms [list [expr {$x_spine + 2.0}] {b_cms e_cms e_cms_drain}] \
@@ -320,7 +359,6 @@ dict for {net spine} $spines {
 }
 label_at inp m3 -$x_spine [expr {[ty b_inp_gate] + 1.0}]
 label_at inn m3 $x_spine [expr {[ty b_inn_gate] + 1.0}]
-label_at vbnc m3 [expr {-$x_spine - 2.0}] [expr {[ty c_vbnc] - 1.0}]
 
 # error capacitor beside the pmos rows, top plate on icm, bottom plate on vdd
 set x_plate [expr {$x_spine + 4.0 + 0.3 + 3.0}]
@@ -349,9 +387,11 @@ dict for {name info} $tracks {
 label_at vss m2 [expr {-$ring_nx + 0.8}] [ty a_vss]
 label_at vdd m2 [expr {-$ring_px + 0.8}] [ty d_vdd]
 label_at vbpc m2 [expr {-$x_srccas + 0.5}] [ty e_vbpc]
-label_at icm m2 [expr {$x_mirror + 1.5}] [ty e_icm]
-label_at vbp m2 [row_x $count $source_pitch 1.5] [ty d_vbp]
-label_at cmg m2 [row_x $count $source_pitch 4.5] [ty d_cmg]
+label_at icm m2 [expr {$x_mirror_out + 1.5}] [ty e_icm]
+label_at vbp m2 [expr {([lindex $source_x 1] + [lindex $source_x 2]) / 2.0}] [ty d_vbp]
+label_at cmg m2 0 [ty d_cmg]
+label_at vbnc m2 0 [ty c_vbnc]
+label_at vbx m2 0 [ty a_vbx]
 
 gds write build/gds/integrator.gds
 quit -noprompt
