@@ -170,7 +170,8 @@ track d_sp [expr {$y_d + $h_source - 2.5}]
 track d_sn [expr {$y_d + $h_source - 1.0}]
 
 # the mirror's three tracks lowest, inside its short fingers; inp and inn kept apart
-set y_e [expr {$y_d + $h_source + 1.2}]
+set y_ntap [expr {$y_d + $h_source + 0.7}]
+set y_e [expr {$y_d + $h_source + 1.4}]
 set step [expr {min(1.5, ($h_mirror - 1.0) / 2.0)}]
 set y 0.5
 foreach name {e_cms_drain e_icm e_vdd e_inp e_sp e_sn e_inn} {
@@ -336,11 +337,17 @@ ring nsd nsc nwell -$ring_px $ring_p_bottom $ring_px $ring_p_top
 foreach name {a_vss b_vss} { tap $name -$ring_nx; tap $name $ring_nx }
 foreach name {d_vdd e_vdd} { tap $name -$ring_px; tap $name $ring_px }
 
-# substrate tie across the ring between the copies and their cascodes, in diffusion and local interconnect only
+# substrate tie across the nmos ring between the copies and their cascodes, in diffusion and local interconnect only
 rect psd -$ring_nx [expr {$y_tap - 0.085}] $ring_nx [expr {$y_tap + 0.085}]
 rect li -$ring_nx [expr {$y_tap - 0.085}] $ring_nx [expr {$y_tap + 0.085}]
 box values 0 [grid $y_tap]um 0 [grid $y_tap]um
 sky130::draw_contact [expr {2 * $ring_nx - 1.0}] 0 0 0.08 0.17 psd psc li horz
+
+# well tie across the pmos ring between the sources and their cascodes, for the same reason
+rect nsd -$ring_px [expr {$y_ntap - 0.085}] $ring_px [expr {$y_ntap + 0.085}]
+rect li -$ring_px [expr {$y_ntap - 0.085}] $ring_px [expr {$y_ntap + 0.085}]
+box values 0 [grid $y_ntap]um 0 [grid $y_ntap]um
+sky130::draw_contact [expr {2 * $ring_px - 1.0}] 0 0 0.08 0.17 nsd nsc li horz
 
 # metal3 spines between the rows, outside the rings
 set x_spine [expr {max($ring_nx, $ring_px) + 1.5}]
