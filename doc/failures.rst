@@ -125,3 +125,13 @@ side, an lvt pair on a tail from the same reference, and half copies, which lag 
 With 3 x 3 um kick capacitors, count read a start of 0.8 ns at ss, 1.98 V, -40 C, low passives
 and at ff, 1.98 V, -40 C, high passives: the edge itself passed 90% of the settled amplitude.
 The kick capacitors are now 2.3 x 2.3 um.
+
+Well ties for the resized PMOS rows
+-----------------------------------
+
+The first redraw of the integrator at the resized schematic (PMOS sources in 24 um fingers, the
+cascodes at 384 um in sixteen 24 um fingers) failed DRC in signoff/integrator.toml with 34 LU.3
+errors. The cascode fingers' lower ends lay more than 15 um from the n-well ring, which only
+surrounded the two PMOS rows. A well tie in n+ diffusion and local interconnect now crosses the
+ring between the sources and the cascodes, as the substrate tie already did between the NMOS
+copies and their cascodes, and DRC passes.

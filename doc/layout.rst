@@ -17,9 +17,10 @@ Floorplan
 
 The NMOS rows sit inside a substrate ring and the PMOS rows inside an n-well ring, both tied to
 their rails on metal 1. The error capacitor is placed to the right of the PMOS rows on metal 3 and
-4, away from the signal rows, with its top plate on icm and its bottom plate on vdd. A substrate
-tie in diffusion and local interconnect crosses the NMOS ring between the copies and their
-cascodes, because the copy cascodes would otherwise lie more than 15 um from a tap.
+4, away from the signal rows, with its top plate on icm and its bottom plate on vdd. Both rings are
+also crossed by a tie in diffusion and local interconnect. The substrate tie runs between the copies
+and their cascodes, and the well tie between the PMOS sources and their cascodes, because the middle
+of those rows would otherwise lie more than 15 um from a tap (LU.3).
 
 .. list-table::
    :header-rows: 1
@@ -28,114 +29,100 @@ cascodes, because the copy cascodes would otherwise lie more than 15 um from a t
    * - Row, bottom to top
      - Contents
    * - diode and cross
-     - Eight l = 2 um fingers, each at its own schematic width (diode 8 um, cross 8.3 um), in the
+     - Eight l = 2 um fingers, each at its own schematic width (diode 6 um, cross 6.225 um), in the
        order xn xp dp dn dp dn xn xp between two dummies. P and N are mirrored about the centre and
-       the gates alternate between inp and inn. The cross cascodes (nf = 4) sit at the row ends.
+       the gates alternate between inp and inn. The cross cascodes (nf = 4) sit at the row ends
+       with their gates on vbx.
    * - copies
      - m3p m2n m1p sensp sensn m1n m2p m3n, mirrored about the same centre, each side's copies on
-       its own gate track.
+       its own gate track. The sense copies have the diode's length (l = 2 um).
    * - copy cascodes
-     - Above their copies, each source stripe joined straight to its copy's drain on metal 1.
+     - Above their copies (w = 8 um, l = 0.2 um), each source stripe joined straight to its copy's
+       drain on metal 1.
    * - PMOS sources
-     - sp sn sn tp tn sp sp sn between two dummies. The four devices of each node share the
-       centroid of the row, and the two trimmed devices (gates on cmg) are in the middle.
+     - sp sn sn tp tn sp sp sn between two dummies, all in 24 um fingers. The fixed devices have
+       three fingers (72 um) and the trimmed ones four (96 um). The halves are mirrored stripe by
+       stripe about the centre, and the two trimmed devices (gates on cmg) are in the middle.
    * - PMOS cascodes and mirror
-     - mpd, the P and N cascodes (nf = 8) and mpe, with the gates above.
+     - mpd (two 6 um fingers), the P and N cascodes (384 um in sixteen 24 um fingers) and mpe (one
+       6 um finger), with the gates above.
+
+The schematic gives the PMOS devices as single wide devices (the cascodes with nf = 8). They are
+drawn with more, shorter fingers to keep the PMOS rows about as wide as the NMOS rows. Netgen
+merges the parallel fingers, so LVS compares the summed widths.
 
 Dummies have gate, source and drain on their rail, so LVS drops them. Horizontal tracks are on
-metal 2, and the nets that cross rows (inp, inn, vbnc, cms, sp, sn) run on metal 3 spines outside
+metal 2, and the nets that cross rows (inp, inn, cms, sp, sn) run on metal 3 spines outside
 the rings. Gate straps are metal 1. Where two rows share a gate channel, the lower row's tracks lie
 below the upper row's, so no two straps cross.
 
 Ports
 -----
 
-Every port is labelled in the top cell: vss and vdd on their rails' metal 2 tracks, inp, inn and
-vbnc on their metal 3 spines, o1p to o3n on metal 1 at the copy cascode drains, and vbp, vbpc, icm
-and cmg on metal 2.
+Every port is labelled in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Port
+     - Label
+   * - vss, vdd
+     - Metal 2, on the rail tracks of the diode row and the PMOS source row
+   * - inp, inn
+     - Metal 3, on their spines
+   * - o1p to o3n
+     - Metal 1, at the copy cascode drains
+   * - vbp, cmg
+     - Metal 2, on the gate tracks below the PMOS sources
+   * - vbpc, icm
+     - Metal 2, on the cascode gate track and the mirror output track
+   * - vbnc
+     - Metal 2, on the copy cascode gate track
+   * - vbx
+     - Metal 2, on the cross cascode gate track
 
 Extraction
 ----------
 
-The integrating nodes carry about 56 fF of wiring each (to the substrate, the PMOS cascode
-sources, vbnc and the other node), against the 15 fF that the schematic estimated, and the copy
-cascode sources about 5.3 fF against 3 fF. The trim absorbs the extra node capacitance with a code
-two or three steps higher. The table compares the schematic before the layout (wire loads
-included) with the filter on the extracted integrator, from
-`signoff sim signoff/robfilt.toml ac integ --samples 0` at each corner.
+The integrating nodes carry about 93 fF of wiring each, against the 15 fF that the schematic
+estimated. Most of it sits in the PMOS cascodes, between the drain stripes and the source stripes
+(about 30 fF to sp or sn) and the gate (about 18 fF to vbpc), so it grows with the cascode width
+and not with the routing. The rest goes to the substrate (20 fF), the cross drain (5 fF) and the
+other node (3.6 fF). The copy cascode sources carry 3.8 to 4.0 fF against 3 fF. The table gives the
+filter on the extracted integrator from
+`signoff sim signoff/robfilt.toml ac integ --corner tt --samples 0`. The slow_cold and fast_hot
+corners have not been run on this drawing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 60 40
 
    * - Figure
-     - tt, schematic
      - tt, extracted
-     - slow_cold, schematic
-     - slow_cold, extracted
-     - fast_hot, schematic
-     - fast_hot, extracted
    * - Trim code
-     - 13
-     - 15
-     - 7
-     - 8
-     - 18
-     - 21
+     - 16
    * - Cutoff (MHz)
-     - 79.79
-     - 80.23
-     - 80.42
-     - 80.52
-     - 79.68
-     - 80.15
+     - 80.35
    * - Ripple (dB)
-     - 0.643
-     - 0.640
-     - 0.514
-     - 0.500
-     - 0.727
-     - 0.705
+     - 0.526
    * - Attenuation at 240 MHz (dB)
-     - 31.40
-     - 31.23
-     - 30.64
-     - 30.67
-     - 31.48
-     - 31.24
+     - 30.46
    * - Excess phase at 80 MHz (deg)
-     - 0.388
-     - 0.399
-     - -0.214
-     - -0.179
-     - 0.873
-     - 0.868
+     - 0.181
    * - Integrator DC gain (dB)
-     - 58.05
-     - 53.31
-     - 47.97
-     - 48.86
-     - 38.09
-     - 36.69
+     - 45.35
    * - Parasitic share of INT3's node (%)
-     - 41.6
-     - 42.8
-     - 45.8
-     - 46.8
-     - 37.0
-     - 38.5
+     - 42.3
    * - CMFB phase margin (deg)
-     - 66.2
-     - 65.6
-     - 73.6
-     - 73.1
-     - 62.7
-     - 62.1
+     - 58.7
 
 The lone drawn integrator, biased by kit transistors from bench current sources at I_B = 90 uA
-(benches/integ_block.sp), gives a DC current gain of 45.7 dB at tt, 64.9 dB at slow_cold and
-37.0 dB at fast_hot on the extracted netlist. Only slow_cold is judged, against the
-specification's 36 dB.
+(benches/integ_block.sp), gives a DC current gain of 43.4 dB at tt, 41.1 dB at slow_cold and
+43.2 dB at fast_hot on the extracted netlist. Only slow_cold is judged, against the
+specification's 36 dB. The bench builds every bias the way bias_dac does, scaled to its own I_B.
+The PMOS source replica is a plain 106 um diode, and vbx is the node replica taken down by an LVT
+follower and back up by a regular-VT diode fed from a long PMOS copy.
 
 Layout fault
 ------------
