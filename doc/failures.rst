@@ -145,3 +145,13 @@ integrator, not this block) osc_ratio is 4.4 to 9.8% high and the count error 4.
 The triode leads put about 27 pF of gate on VBN. tran's power-up grew from 220 to 359 ns in the
 first circuit to 376 to 559 ns (schematic, every crossing and locked corner), inside the 1000 ns
 row.
+
+Well ties for the resized PMOS rows
+-----------------------------------
+
+The first redraw of the integrator at the resized schematic (PMOS sources in 24 um fingers, the
+cascodes at 384 um in sixteen 24 um fingers) failed DRC in signoff/integrator.toml with 34 LU.3
+errors. The cascode fingers' lower ends lay more than 15 um from the n-well ring, which only
+surrounded the two PMOS rows. A well tie in n+ diffusion and local interconnect now crosses the
+ring between the sources and the cascodes, as the substrate tie already did between the NMOS
+copies and their cascodes, and DRC passes.
