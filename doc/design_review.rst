@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it. The table keeps each
 finding with its failing case, its severity, the fix taken in the circuit, and the test or run
 that covers it. Rows R1 to R12 come from the review of the plan. C1 comes from a second review of
-the plan, made by reading alone. "Not run yet" means that no simulation covers the case so far.
+the plan, made by reading alone. D1 to D6 come from a review of the architecture changes made after
+the crossings were run, and only the findings on the bias and the integrator are listed here.
+"Not run yet" means that no simulation covers the case so far.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +37,11 @@ the plan, made by reading alone. "Not run yet" means that no simulation covers t
        diode and cross pair has a sigma near 1% of g_m, and a lone integrator rails from its own
        offset.
      - serious
-     - Diode and cross pair at l = 2 um, the cross device cascoded and widened by 3.75% for the
-       drain voltage it loses under its cascode. integ holds the node at balance with a bench dc
-       servo and prints dc_gain_db and the signed node_g_pct.
+     - Diode and cross pair at l = 2 um and 3/4 of the copy current, the cross device cascoded
+       and widened by 3.75% for the drain voltage it loses under its cascode. The cross
+       cascodes take their gate from VBX, which follows the node replica, so the cross drain
+       tracks the node. integ holds the node at balance with a bench dc servo and prints
+       dc_gain_db and the signed node_g_pct.
      - integ at slow_cold with 8 samples in CI, node_g_pct at every corner. The 100-sample run is
        not run yet.
    * - R4
@@ -69,11 +73,10 @@ the plan, made by reading alone. "Not run yet" means that no simulation covers t
    * - R8
      - Trim: with N0 = 13 and an exponent of 0.63 to 0.7 the first step exceeds 4%.
      - moderate
-     - The exponent was measured at 0.48 (tt) and 0.50 (slow_cold) for the copy alone
-       (make devices, doc/devices.rst) and at 0.41 for the cutoff over codes 0 to 31 at tt (ac
-       bench, schematic, whole sign-off run at commit cbc0b83), not 0.63 to 0.7. N0 = 13 gives a
-       largest step under 4%. The range budget (0.72 and 1.30) is missed and listed as pending.
-     - ac prints code, step_pct, code0_ratio and code31_ratio at every corner.
+     - The case held at the cold, low-passive crossings, where the cutoff rises with current at
+       an exponent of 0.64 to 0.68 near code 0 and N0 = 13 gave a first step of 5.2% (ac bench,
+       ss_1v62_m40_low, schematic). N0 is now 17, which gives at most 3.7% at every crossing.
+     - ac prints code, step_pct, code0_ratio and code31_ratio at every corner and crossing.
    * - R9
      - Slicer: the output pins sit near VDD, where neither an nfet pair with a pfet load nor a
        pfet pair can work.
@@ -114,3 +117,30 @@ the plan, made by reading alone. "Not run yet" means that no simulation covers t
        and of the lone integrator as cmfb_pm_deg, against the same 45 degree row.
      - integ at every corner and its 8 samples at slow_cold (cmfb_pm_single_deg,
        cmfb_pm_normal_deg, cmfb_pm_test_deg, cmfb_pm_deg); tran cm_settle_ns.
+   * - D1
+     - The Widlar share narrows the spread far less than planned. The crossings that set the
+       spread pair cold with low passives and hot with high passives, so the resistor corner
+       cancels the share's rise with temperature: I_u comes to 0.966 and 1.009 there, and the
+       spread stays near 1.72.
+     - serious
+     - No Widlar share. The DAC stays I_u (N0 + code) from IREF, with N0 = 17 and I_B of
+       3.15 uA per unit, sized from the exponents measured at both ends of the codes.
+       The second circuit's spread is lower than 1.72 because the residual no longer folds the
+       hot curves.
+     - ac at every crossing and locked corner (code, step_pct, code0_ratio, code31_ratio).
+   * - D5
+     - Headroom at the top code: the copies share the node's gate voltage, so at 85 C and code
+       31 their V_DSAT reaches 0.35 V or more and a fixed VBNC can put them in triode.
+     - moderate
+     - PMOS sources and cascodes widened, a plain-diode source replica, VBPC from a weak diode
+       with a fixed share from IREF, VBNC from a plain PMOS copy, and the cross cascodes on
+       their own line VBX. The code-31 current is set where the copies and the copy cascodes
+       both keep 50 mV.
+     - headroom bench at ss and ff, 1.62 V, 85 C, both passives, a row of signoff/crossings.toml.
+   * - D6
+     - The planned rise of I_u with temperature was overstated (19.7% with the resistor's
+       temperature coefficient, not 25%).
+     - minor
+     - Moot, since the share is not built (D1).
+     - none
+

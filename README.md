@@ -16,7 +16,7 @@ SystemVerilog counter reads against a 10 MHz tester clock.
                  ^  |  damp     ^  |          |  ^ damp (steered off in test mode)
                  +--|-----------+  +---(-V3)--+  +-- pf_branch (test mode)
                     |  (-I2)                  +-- slicer --> osc
- IREF, CODE[4:0] --> bias_dac --> VBP, VBPC, VBNC, VBN, ICM1..3, IPF
+ IREF, CODE[4:0] --> bias_dac --> VBP, VBPC, VBNC, VBN, VBX, ICM1..3, IPF
  TE --> steer + replica (INT1 to INT2, INT3 damping), pf_branch, slicer, counter
  CLK_REF, osc, TE --> cutoff_counter --> COUNT[9:0], DONE
 ```
@@ -65,7 +65,7 @@ code 13, cutoff 79.573 MHz, 183 counts) and is used unchanged at every corner.
 | Cell | File | Function |
 |---|---|---|
 | integrator | cells/integrator.spice | balanced integrator, three unit copies, CMFB |
-| bias_dac | cells/bias_dac.spice | wide-swing bias, I_B = I_u (13 + code), ICM and IPF |
+| bias_dac | cells/bias_dac.spice | wide-swing bias, I_B = I_u (17 + code), cross cascode line VBX, ICM and IPF |
 | steer | cells/steer.spice | transmission gates at a copy's cascode drain |
 | replica | cells/replica.spice | DC replica of a steered copy pair, and its dump |
 | pf_branch | cells/pf_branch.spice | test-mode start and amplitude limit on INT3 |
