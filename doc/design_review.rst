@@ -148,4 +148,49 @@ the crossings were run, and only the findings on the bias and the integrator are
      - minor
      - Moot, since the share is not built (D1).
      - none
-
+   * - X1
+     - Tuning at hot crossings: at ss, 1.62 V, 85 C, high passives the cutoff peaked at 64.7 MHz
+       (code 20) and collapsed to 35.5 MHz at code 27; at ff, 1.98 V, 85 C, high passives code 31
+       reached only 71.5 MHz. The PMOS source and cascode had about 0.39 V each at code 27.
+     - serious
+     - PMOS sources and cascodes widened, N0 = 17, VBX for the cross cascodes; headroom bench and row at code 31. The curve now rises at every step at every crossing, but the four 85 C high-passive crossings reach only 72.2 to 74.3 MHz at code 31 (ac, schematic), listed in signoff/pending.
+     - ac (code, step_pct, code0_ratio, code31_ratio) and headroom at every crossing of
+       signoff/crossings.toml, in CI.
+   * - X2
+     - Test mode at 85 C and 1.62 V: no oscillation, so the count read nothing.
+     - serious
+     - The current-domain limiter in pf_branch; every crossing now oscillates, start 66 to 208 ns (count, schematic, branch osc).
+     - count (osc_start_ns, growth) at every crossing, in CI.
+   * - X3
+     - Count against cutoff: 10.6 to 13.8% at cold low-passive and hot high-passive crossings,
+       osc_ratio 0.639 to 0.820 against 0.7177 behind K, with a swing near 0.8 I_B at code 1.
+     - serious
+     - Limiter with zero-current clips at a fixed fraction of the copies' current, MOS leads under the MIMs, K = 0.42466 MHz per count from the typical run's f_c and f_osc. Count error 0.19 to 2.28% where the trim lands, 4.4 to 9.9% at the hot high-passive crossings on the osc branch; 0.42 to 2.41% on the merged circuit at the three crossings rerun (count, schematic).
+     - count (count_err_pct, osc_ratio, swing in units of I_B) at every crossing, in CI.
+   * - X4
+     - Ripple at cold crossings with low passives: 1.021 and 1.024 dB at ss, -40 C.
+     - moderate
+     - Triode nfet leads on the capacitors' ground side, gate on VBN. Ripple 0.507 to 0.556 dB at every crossing on the merged circuit (ac, schematic).
+     - ac ripple_db and integ excess_phase_deg at every crossing, in CI.
+   * - X5
+     - integ measured every corner at code 13 while the trim picks codes 1 to 31.
+     - moderate
+     - integ runs the ac trim itself and measures the lone integrator and the CMFB loops at that
+       code. It showed 28.9 to 32.6 dB at every 85 C crossing on the first circuit.
+     - integ at every corner and crossing (code printed), in CI.
+   * - X6
+     - The start kick loaded INT3's P side alone.
+     - minor
+     - A twin 25 fF MIM from the inverted enable to INT3's N side.
+     - count at every corner and crossing; c_int3_change_pct.
+   * - X7
+     - DC gain under mismatch: the 100-sample run was never made.
+     - moderate
+     - ``make mismatch`` runs 100 fixed seeds of integ at slow_cold and writes doc/mismatch.rst.
+     - Not run yet: make mismatch exists, the 100-sample run is pending (signoff/pending mismatch100).
+   * - X8
+     - The crossings were in no run that CI makes.
+     - serious
+     - signoff/crossings.toml (kind models) with the sixteen crossings as corners and rows on ac,
+       thd, count, integ and tran, run whole by .ci/run.
+     - CI.
