@@ -242,3 +242,21 @@ fixed fingers are now 72 um against 96 um for the trim pair, so the trim pair ca
 the node current and the deficit at power-up is larger. slow_cold then reads 802 ns and the worst crossing,
 ss_1v62_m40_low, 866 ns (tran bench, schematic), and the whole-filter CMFB margin falls from 63 to 55 degrees at the hot crossings
 (integ bench, schematic).
+
+PF branch mirror after the sources were widened
+-----------------------------------------------
+
+After the merge the headroom bench read -339 mV at ff_1v62_85_low (code 31, schematic): the PF
+branch's PMOS reference mirror had been sized at the old source density of 24 um per I_B, while
+VBP and VBPC now set 106 um per I_B, so its devices sat in triode. Its fingers were widened by 4.25
+with the finger counts kept, so the clip ratios are unchanged. The margin rose to -90.8 mV at
+ff_1v62_85_low, 6.3 mV at ss_1v62_85_high and 43.9 mV at ss_1v62_m40_low (headroom, schematic),
+with the count still met there (0.42 to 2.41%). The row stays pending.
+
+Tuning span with N0 = 14
+------------------------
+
+A copy of the merged circuit with N0 = 14 (``signoff sim signoff/crossings.toml ac``, schematic,
+all sixteen crossings) still reached only 71.8 to 74.8 MHz at code 31 at the four 85 C,
+high-passive crossings, and its largest step grew to 5.1%. N0 stays 17. The span is capped by the
+copies' headroom at code 31, not by N0.
