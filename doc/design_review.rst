@@ -194,3 +194,39 @@ the crossings were run, and only the findings on the bias and the integrator are
      - signoff/crossings.toml (kind models) with the sixteen crossings as corners and rows on ac,
        thd, count, integ and tran, run whole by .ci/run.
      - CI.
+   * - V1
+     - A linear DAC cannot give both the span and a 4% first step.
+     - serious
+     - N0 = 17 from the exponents measured at both ends; the temperature-rising share was not
+       built (D1). The hot, high-passive crossings still fall short at code 31.
+     - ac at every crossing (code, step_pct, code31_ratio), CI crossings run, extracted integrator.
+   * - V2
+     - A poly lead tracks the passives, not the transistors.
+     - serious
+     - Triode nfet leads on the capacitors' ground side, gate on VBN; lighter copy cascodes.
+     - integ excess_phase_deg and ac ripple at every crossing, CI crossings run, extracted integrator.
+   * - V3
+     - A voltage-domain limiter cannot hold the swing at 0.15 to 0.3 I_B.
+     - serious
+     - Current-domain limiter in pf_branch with zero-current clips.
+     - count amplitude_ib and osc_ratio at every crossing, CI crossings run.
+   * - V4
+     - K from a count lets the quantisation enter twice.
+     - moderate
+     - K = 0.42466 MHz per count from the typical run's f_c and f_osc.
+     - count at every corner and crossing, CI runs.
+   * - V5
+     - The crossings held rows on ac, count and integ only.
+     - moderate
+     - signoff/crossings.toml holds rows on ac, thd, count, integ and tran.
+     - CI crossings run.
+   * - V6
+     - Drawn cross fingers at another width than the schematic fail LVS.
+     - moderate
+     - Every finger is drawn at its schematic width; each side's copies on their own gate net.
+     - LVS in signoff/integrator.toml, CI.
+   * - V7
+     - The copy cascode sources had no estimated wire load.
+     - moderate
+     - Loads added before drawing; the extracted netlist now carries 3.8 to 4.0 fF there.
+     - integ at every corner and crossing, extracted, CI runs.
