@@ -44,11 +44,12 @@ test: cosim
 devices:
 	$(PYTHON) -m benches.devices
 
-# 100 fixed seeds of the integ bench at slow_cold, about 10 minutes on 8 cores
+# 100 fixed seeds of the integ bench at slow_cold, about 25 minutes on 8 cores
 MISMATCH_RUN := $(SIGNOFF) sim $(CONFIG) integ --corner slow_cold --samples 100 --out build/mismatch
 mismatch: cosim layout
-	$(MISMATCH_RUN) > build/mismatch.log
-	$(PYTHON) -m robfilt.mismatch build/mismatch/spec/integ doc/mismatch.rst \
+	@# signoff sim exits 1 when a sample misses its row; every sample's figures are still read below
+	$(MISMATCH_RUN) > build/mismatch.log 2>&1; echo "signoff sim exit $$?" >> build/mismatch.log
+	$(PYTHON) -m robfilt.mismatch build/mismatch/spec/integ build/mismatch.log doc/mismatch.rst \
 		"$(MISMATCH_RUN)" "$$(git rev-parse --short HEAD)"
 
 signoff: cosim layout

@@ -16,8 +16,10 @@ xmxp1 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd
 xmxp2 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
 xmxn1 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
 xmxn2 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
-xmcxp inp vbx cxp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33 ps=49
-xmcxn inn vbx cxn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33 ps=49
+* cross cascodes wide, so their v_gs at the hot top code stays small and the cross drain follows
+* the node: the residual then rises less with temperature and code
+xmcxp inp vbx cxp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xmcxn inn vbx cxn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
 * output copies, l=1 to keep their gate load off the node
 xm1p c1p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58

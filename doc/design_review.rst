@@ -133,6 +133,36 @@ the crossings were run, and only the findings on the bias and the integrator are
        The second circuit's spread is lower than 1.72 because the residual no longer folds the
        hot curves.
      - ac at every crossing and locked corner (code, step_pct, code0_ratio, code31_ratio).
+   * - D2
+     - The net negative damping of the limiter is not a ratio of device sizes: a residual inside
+       the 36 dB window on INT2 and INT3 moves it by up to 3.9% of g_m, and the limiter mirror's
+       gain at rest is only 0.81 to 0.89.
+     - serious
+     - The amplitude is set by the crossed damping overtaking the clipped pair, not by the small-
+       signal margin, and the net negative damping was sized from the simulated operating point.
+       The margin moves with the residual as found (4 to 17% of g_m over the crossings on the
+       oscillator branch, count, schematic); this only moves the start time.
+     - count osc_start_ns and envelope_tau_ns at every corner and crossing, CI runs.
+   * - D3
+     - A second clip made by biasing the mirror's cascode is soft, so the amplitude is not set by
+       the clip ratio and a negative residual drives it to 0.6 to 1.9 I_B.
+     - serious
+     - Both clips are zero-current clips: each side's excess flows into a diode that cuts off, and
+       a pair on those diodes splits a fixed tail, so a side takes the whole tail once the other
+       diode is off. The swing reads 0.186 to 0.252 of the output copy's current at every
+       crossing on the oscillator branch (count, schematic).
+     - count amplitude_ib and osc_ratio at every corner and crossing, CI runs; the limiter's DC
+       transfer deck tests/cases/pf_branch_tb.sp, run by hand at design time, not in CI.
+   * - D4
+     - A triode lead at the diode's length tracks the diode's g_m, not the copies', so its
+       resistance relative to the copies moves by -19 to +13% over the corners.
+     - moderate
+     - Not taken as proposed. A scratch comparison of leads at l = 0.5, 1 and 2 um (copy of the
+       integ deck, schematic, not kept) gave 1.15, 0.58 and 0.42 degrees of excess-phase spread
+       over the crossings, so the leads are at l = 2 um (see the failures page). The integ bench
+       at the trimmed code then read -0.257 to +0.239 degrees over the crossings on the
+       oscillator branch (schematic).
+     - integ excess_phase_deg and ac ripple_db at every corner and crossing, CI runs.
    * - D5
      - Headroom at the top code: the copies share the node's gate voltage, so at 85 C and code
        31 their V_DSAT reaches 0.35 V or more and a fixed VBNC can put them in triode.

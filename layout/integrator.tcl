@@ -5,8 +5,8 @@
 set w_diode 6
 set w_cross 6.225
 set l_pair 2
-set w_crosscas 32
-set nf_crosscas 4
+set w_crosscas 48
+set nf_crosscas 6
 set l_crosscas 0.5
 set w_copy 9
 set l_copy 1

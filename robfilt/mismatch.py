@@ -10,6 +10,7 @@ from .bench import values
 
 LIMIT_DB = 36.0
 SAMPLE = re.compile(r"_sample_(\d+)$")
+SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of ([\w, ]+);", re.M)
 
 
 def samples(folder):
@@ -30,6 +31,20 @@ def samples(folder):
     return np.array([gain for _, gain, _ in found]), np.array([node for _, _, node in found])
 
 
+def netlists(log):
+    """What the run simulated, from the sign-off command's own line in its log.
+
+    That line names the cells it took from their schematics; every other cell of the
+    configuration has a layout and was simulated from its extraction.
+    """
+    match = SCHEMATIC.search(log)
+    if not match:
+        raise ValueError("the run's log does not say which cells were simulated from their schematics")
+    cells = [cell.strip() for cell in match.group(1).split(",") if cell.strip()]
+    return ("every cell with a layout extracted from it (capacitance only), and "
+            f"{', '.join(cells)} on their schematics")
+
+
 def summary(gain, node):
     return {
         "samples": len(gain),
@@ -44,7 +59,7 @@ def summary(gain, node):
     }
 
 
-def page(figures, command, commit):
+def page(figures, command, commit, simulated):
     rows = [
         ("DC gain, mean", f"{figures['gain_mean']:.1f} dB"),
         ("DC gain, sigma", f"{figures['gain_sigma']:.1f} dB"),
@@ -64,7 +79,7 @@ def page(figures, command, commit):
         "==============================",
         "",
         f"This page is written by ``make mismatch`` (robfilt/mismatch.py) from the run ``{command}``",
-        f"at commit {commit}, on the schematic. Each of the {figures['samples']} fixed seeds draws the kit's",
+        f"at commit {commit}, with {simulated}. Each of the {figures['samples']} fixed seeds draws the kit's",
         "mismatch models for every device of the filter. The integ bench trims each sample itself and",
         "measures the lone integrator at that code, at slow_cold, against the 36 dB row.",
         "",
@@ -74,11 +89,12 @@ def page(figures, command, commit):
 
 
 def main(argv):
-    if len(argv) != 5:
-        raise SystemExit("usage: python3 -m robfilt.mismatch RUN_FOLDER PAGE COMMAND COMMIT")
-    folder, out, command, commit = argv[1:]
+    if len(argv) != 6:
+        raise SystemExit("usage: python3 -m robfilt.mismatch RUN_FOLDER RUN_LOG PAGE COMMAND COMMIT")
+    folder, log, out, command, commit = argv[1:]
     gain, node = samples(folder)
-    Path(out).write_text(page(summary(gain, node), command, commit))
+    simulated = netlists(Path(log).read_text())
+    Path(out).write_text(page(summary(gain, node), command, commit, simulated))
 
 
 if __name__ == "__main__":

@@ -42,3 +42,14 @@ def test_too_few_samples_fail(tmp_path):
     write_samples(tmp_path, [(50.0, 0.3)])
     with pytest.raises(ValueError):
         mismatch.samples(tmp_path)
+
+
+def test_netlists_names_the_schematic_cells():
+    log = ("row integrator_gain, met\n"
+           "Not a sign-off. Schematic of bias_dac, steer, pf_branch; runs in build/mismatch/spec\n")
+    assert mismatch.netlists(log).endswith("bias_dac, steer, pf_branch on their schematics")
+
+
+def test_netlists_without_the_line_fails():
+    with pytest.raises(ValueError):
+        mismatch.netlists("integ slow_cold: code=7, dc_gain_db=44.1\n")

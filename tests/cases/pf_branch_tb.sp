@@ -14,7 +14,7 @@ vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vte te 0 {tev*vdd}
-xbias vdd 0 iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn icm icm2 icm3 ipf bias_dac
+xbias vdd 0 iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn vbx icm icm2 icm3 ipf bias_dac
 xipf ipf ipf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vicm2 icm2 0 1
 vicm3 icm3 0 1
