@@ -23,38 +23,42 @@ SystemVerilog counter reads against a 10 MHz tester clock.
 
 ## Results
 
-Every figure below is from the schematic, before the integrator was drawn, simulated by
-`signoff run signoff/robfilt.toml` at commit cbc0b83 (spec table `build/signoff/robfilt/spec/table.md`
-of that run). Corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C, 1.62 V, high R and C) and
-fast_hot (ff, 85 C, 1.98 V, low R and C). Mismatch rows use the kit's mismatch models with fixed
-seeds.
+The figures below come from `signoff run` on the three configurations at commit e64e3c3, run
+one after another from the project's root as CI runs them. In every whole-filter run the
+integrator is the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the
+bias, steering, replica, PF branch and slicer are their schematics. Mismatch rows use the kit's
+mismatch models with fixed seeds. The locked corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C,
+1.62 V, high R and C) and fast_hot (ff, 85 C, 1.98 V, low R and C). The crossings are the sixteen
+combinations of ss or ff, 1.62 or 1.98 V, -40 or 85 C and low or high passives, named
+PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high).
 
-| Figure | Limit | Worst value | Where | Range over the runs | Netlist |
-|---|---|---|---|---|---|
-| Cutoff after trim (MHz) | 76 to 84 | 79.57 | tt | 79.57 to 80.37 | schematic |
-| Cutoff after trim, 8 samples (MHz) | 76 to 84 | 79.47 | tt sample 4 | 79.47 to 80.39 | schematic |
-| Passband ripple (dB) | at most 1.0 | 0.687 | fast_hot | 0.519 to 0.687 | schematic |
-| Passband ripple, 8 samples (dB) | at most 1.0 | 0.631 | tt sample 8 | 0.578 to 0.631 | schematic |
-| Attenuation at 240 MHz (dB) | at least 26 | 30.62 | slow_cold | 30.62 to 31.38 | schematic |
-| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.144 | fast_hot | 0.095 to 0.144 | schematic |
-| THD, 8 samples (%) | at most 1 | 0.137 | tt sample 8 | 0.110 to 0.137 | schematic |
-| Count error (%) | at most 4 | 2.57 | slow_cold | 0.00 to 2.57 | schematic |
-| Count error, 4 samples (%) | at most 4 | 1.30 | tt sample 2 | 0.14 to 1.30 | schematic |
-| Power, mid code, oscillator off (mW) | at most 11 | 6.69 | tt | | schematic |
-| Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 15.8 | tt | | schematic |
-| Integrator DC gain (dB) | at least 36 | 54.0 | slow_cold | | schematic |
-| Integrator DC gain, 8 samples (dB) | at least 36 | 44.0 | slow_cold sample 7 | 44.0 to 70.0 | schematic |
-| CMFB phase margin, whole filter (deg) | at least 45 | 63.1 | fast_hot | 63.1 to 73.2 | schematic |
-| Oscillator start (ns) | at most 800 | 226 | slow_cold | 217 to 226 | schematic |
-| Power-up (ns) | at most 1000 | 337 | slow_cold | 223 to 337 | schematic |
-| Rejection after a test-mode excursion (dB) | at least 26 | 30.03 | tt | | schematic |
-| Rejection from power-up (dB) | at least 26 | 30.55 | slow_cold | 30.55 to 31.31 | schematic |
-| Model against transistors (%) | at most 3 | not built | | | |
-| Logic bench, reset, setup, hold, route | | not built | | | |
+| Figure | Limit | Locked corners: worst (where), range | Crossings: worst (where), range |
+|---|---|---|---|
+| Cutoff after trim (MHz) | 76 to 84 | 79.52 (tt), 79.52 to 79.86; 8 samples at tt 79.53 to 80.55 | 70.45 (ss_1v62_85_high, missed), 70.45 to 81.04 |
+| Passband ripple (dB) | at most 1.0 | 0.616 (fast_hot), 0.50 to 0.616; samples 0.517 to 0.575 | 0.640 (ss_1v98_85_low), 0.50 to 0.640 |
+| Attenuation at 240 MHz (dB) | at least 26 | 30.80 (tt), 30.80 to 30.81 | 30.29 (ff_1v98_m40_high), 30.29 to 33.85 |
+| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.151 (fast_hot), 0.121 to 0.151; samples 0.120 to 0.149 | 0.176 (ff_1v62_85_high), 0.114 to 0.176 |
+| Count error (%) | at most 4 | 2.16 (fast_hot), 0.14 to 2.16; samples 0.47 to 1.60 | 2.72 (ff_1v62_85_low), 0.34 to 2.72 |
+| Oscillator start (ns) | at most 800 | 146 (slow_cold), 90 to 146 | 193 (ss_1v62_m40_low), 77 to 193 |
+| Integrator DC gain at the trimmed code (dB) | at least 36 | 48.62 (slow_cold); 8 samples 38.61 to 59.20 | 37.69 (ff_1v62_85_high), 37.69 to 57.58 |
+| CMFB phase margin, whole filter (deg) | at least 45 | 58.9 (tt), 58.9 to 64.3 | 58.6 (ss_1v98_85_low), 58.6 to 65.7 |
+| Power-up (ns) | at most 1000 | 916 (slow_cold), 529 to 916 | 932 (ss_1v62_m40_low), 517 to 932 |
+| Rejection from power-up (dB) | at least 26 | 30.79 (slow_cold), 30.79 to 30.80 | 30.25 (ff_1v98_m40_high), 30.25 to 33.85 |
+| Rejection after a test-mode excursion (dB) | at least 26 | 30.88 (tt) | not run there |
+| Power, mid code, oscillator off (mW) | at most 11 | 6.52 (tt) | not run there |
+| Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 15.94 (tt) | not run there |
+| Headroom at code 31, project row (mV) | at least 50 | not run there | 43.5 (ss_1v62_m40_low, missed), 43.5 to 65.7 at the six 1.62 V crossings it runs at |
+| Model against transistors (%) | at most 3 | not built | not built |
+| Logic bench, reset, setup, hold, route | | not built | |
+
+signoff/integrator.toml, on the drawn cell alone: DRC and LVS pass, and the lone integrator's DC
+gain from a bias made by the bench is 44.83 dB at slow_cold; its planted layout fault (a cross
+device's gate strapped to its own side) fails LVS. signoff/robfilt.toml's planted circuit fault
+is caught. The 100-sample run of the integrator's gain under mismatch is in doc/mismatch.rst,
+with the command that made it.
 
 The CMFB margin is the lowest of the lone integrator and of every characteristic locus of the
-whole filter's three loops, opened together in normal and in test mode. The lone integrator alone
-shows 83 to 85 degrees; the whole filter in test mode sets the worst case.
+whole filter's three loops, opened together in normal and in test mode.
 
 The count's K is 0.42466 MHz per count, used unchanged at every corner. It is the measured cutoff
 over the measured oscillator frequency times the 3.2 us window, taken from one trimmed typical run
@@ -100,6 +104,7 @@ everything that failed stands in signoff/pending.
 | `make test` | builds the counter library and runs the unit tests (measurement code, counter in d_cosim) |
 | `make signoff` | the whole sign-off run |
 | `make devices` | device data of the integrator, written to doc/devices.rst |
+| `make mismatch` | 100 fixed seeds of the integ bench at slow_cold, summarised into doc/mismatch.rst (about 25 minutes, not in CI) |
 | `make layout` | draws the integrator with Magic into build/gds/integrator.gds, which every configuration extracts |
 | `make layout-png` | redraws doc/integrator_layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs the Python packages, `make test`, `make layout`, then `signoff run` on every configuration, and prints signoff/pending |
@@ -108,6 +113,7 @@ The test command is `make test`.
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason. The model, the
-counter's logic bench, reset test and flow, the further planted
-faults, the crossings and the datasheet are still to come.
+signoff/pending lists every row and part not met or not built, with its reason: the cutoff and
+the headroom at the hot, high-passive and 1.62 V crossings (after three recorded attempts each,
+doc/failures.rst), the model, the counter's logic bench, reset test and flow, the further planted
+faults, the datasheet, and the budgets of the plan that are not met.
