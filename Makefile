@@ -44,7 +44,7 @@ test: cosim
 devices:
 	$(PYTHON) -m benches.devices
 
-# 100 fixed seeds of the integ bench at slow_cold, about 25 minutes on 8 cores
+# 100 fixed seeds of the integ bench at slow_cold, about 10 minutes on 8 cores
 MISMATCH_RUN := $(SIGNOFF) sim $(CONFIG) integ --corner slow_cold --samples 100 --out build/mismatch
 mismatch: cosim layout
 	@# signoff sim exits 1 when a sample misses its row; every sample's figures are still read below

@@ -171,7 +171,9 @@ the crossings were run, and only the findings on the bias and the integrator are
        with a fixed share from IREF, VBNC from a plain PMOS copy, and the cross cascodes on
        their own line VBX. The code-31 current is set where the copies and the copy cascodes
        both keep 50 mV.
-     - headroom bench at ss and ff, 1.62 V, 85 C, both passives, a row of signoff/crossings.toml.
+     - headroom bench at code 31 at ss and ff, 1.62 V, 85 C, both passives, and at ss and ff,
+       1.62 V, -40 C, low passives, a row of signoff/crossings.toml. The PF branch's reference
+       mirror was redrawn for it; the row reads 43.5 mV at ss_1v62_m40_low and stays pending.
    * - D6
      - The planned rise of I_u with temperature was overstated (19.7% with the resistor's
        temperature coefficient, not 25%).
@@ -183,7 +185,7 @@ the crossings were run, and only the findings on the bias and the integrator are
        (code 20) and collapsed to 35.5 MHz at code 27; at ff, 1.98 V, 85 C, high passives code 31
        reached only 71.5 MHz. The PMOS source and cascode had about 0.39 V each at code 27.
      - serious
-     - PMOS sources and cascodes widened, N0 = 17, VBX for the cross cascodes; headroom bench and row at code 31. The curve now rises at every step at every crossing, but the four 85 C high-passive crossings reach only 72.2 to 74.3 MHz at code 31 (ac, schematic), listed in signoff/pending.
+     - PMOS sources and cascodes widened, N0 = 17, VBX for the cross cascodes; headroom bench and row at code 31. The curve now rises at every step at every crossing (steps of at most 3.93%), but the four 85 C high-passive crossings reach only 70.45 to 73.46 MHz at code 31 (ac, crossings run at commit e64e3c3, extracted integrator), listed in signoff/pending as out of reach with a linear DAC.
      - ac (code, step_pct, code0_ratio, code31_ratio) and headroom at every crossing of
        signoff/crossings.toml, in CI.
    * - X2
@@ -195,12 +197,12 @@ the crossings were run, and only the findings on the bias and the integrator are
      - Count against cutoff: 10.6 to 13.8% at cold low-passive and hot high-passive crossings,
        osc_ratio 0.639 to 0.820 against 0.7177 behind K, with a swing near 0.8 I_B at code 1.
      - serious
-     - Limiter with zero-current clips at a fixed fraction of the copies' current, MOS leads under the MIMs, K = 0.42466 MHz per count from the typical run's f_c and f_osc. Count error 0.19 to 2.28% where the trim lands, 4.4 to 9.9% at the hot high-passive crossings on the osc branch; 0.42 to 2.41% on the merged circuit at the three crossings rerun (count, schematic).
+     - Limiter with zero-current clips at a fixed fraction of the copies' current, MOS leads under the MIMs, K = 0.42466 MHz per count from the typical run's f_c and f_osc. Count error 0.34 to 2.72% at every crossing and 0.14 to 2.16% at the locked corners (count, runs at commit e64e3c3, extracted integrator).
      - count (count_err_pct, osc_ratio, swing in units of I_B) at every crossing, in CI.
    * - X4
      - Ripple at cold crossings with low passives: 1.021 and 1.024 dB at ss, -40 C.
      - moderate
-     - Triode nfet leads on the capacitors' ground side, gate on VBN. Ripple 0.507 to 0.556 dB at every crossing on the merged circuit (ac, schematic).
+     - Triode nfet leads on the capacitors' ground side, gate on VBN. Ripple 0.50 to 0.640 dB at every crossing (ac, crossings run at commit e64e3c3, extracted integrator); the excess phase misses its +-0.27 degree budget at the low-passive crossings (pending).
      - ac ripple_db and integ excess_phase_deg at every crossing, in CI.
    * - X5
      - integ measured every corner at code 13 while the trim picks codes 1 to 31.
@@ -217,7 +219,9 @@ the crossings were run, and only the findings on the bias and the integrator are
      - DC gain under mismatch: the 100-sample run was never made.
      - moderate
      - ``make mismatch`` runs 100 fixed seeds of integ at slow_cold and writes doc/mismatch.rst.
-     - Not run yet: make mismatch exists, the 100-sample run is pending (signoff/pending mismatch100).
+     - make mismatch at commit 96740fa (extracted integrator): 0 of 100 samples below 36 dB, worst
+       38.6 dB, node conductance -0.43 to +1.17% of g_m; doc/mismatch.rst. The first 100-sample
+       run, before the cross cascodes were widened (commit 145ffb4), had one sample at 35.8 dB.
    * - X8
      - The crossings were in no run that CI makes.
      - serious

@@ -74,7 +74,12 @@ drawn per device instance, so the extracted netlist, with its own devices and or
 values for the same seeds. The failing sample is a draw from the tail of the cancellation
 mismatch (node conductance about 1.9% of g_m), the same tail that the 100-sample run is meant to
 measure. No layout change can move it, because the simulation knows nothing of the matching
-that the common-centroid rows give. It is not fixed yet.
+that the common-centroid rows give. The first 100-sample run (integ at slow_cold, 100 fixed seeds, commit
+145ffb4, extracted integrator, signoff sim with -j 5 outside make) gave one sample of 100 at 35.8 dB, with the
+node conductance at +0.71 +- 0.41% of g_m (mean and sigma). After the cross cascodes were widened
+(Integrator gain at the hot top code, below) ``make mismatch`` at commit 96740fa gave none of
+100 below 36 dB, worst 38.6 dB, +0.37 +- 0.37% of g_m (doc/mismatch.rst). The pair's matching
+was not changed.
 
 Lead resistors tracking the passives
 ------------------------------------

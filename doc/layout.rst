@@ -31,7 +31,7 @@ of those rows would otherwise lie more than 15 um from a tap (LU.3).
    * - diode and cross
      - Eight l = 2 um fingers, each at its own schematic width (diode 6 um, cross 6.225 um), in the
        order xn xp dp dn dp dn xn xp between two dummies. P and N are mirrored about the centre and
-       the gates alternate between inp and inn. The cross cascodes (nf = 4) sit at the row ends
+       the gates alternate between inp and inn. The cross cascodes (w = 48 um, nf = 6) sit at the row ends
        with their gates on vbx.
    * - copies
      - m3p m2n m1p sensp sensn m1n m2p m3n, mirrored about the same centre, each side's copies on
@@ -89,38 +89,47 @@ The integrating nodes carry about 93 fF of wiring each, against the 15 fF that t
 estimated. Most of it sits in the PMOS cascodes, between the drain stripes and the source stripes
 (about 30 fF to sp or sn) and the gate (about 18 fF to vbpc), so it grows with the cascode width
 and not with the routing. The rest goes to the substrate (20 fF), the cross drain (5 fF) and the
-other node (3.6 fF). The copy cascode sources carry 3.8 to 4.0 fF against 3 fF. The table gives the
-filter on the extracted integrator from
-`signoff sim signoff/robfilt.toml ac integ --corner tt --samples 0`. The slow_cold and fast_hot
-corners have not been run on this drawing.
+other node (3.6 fF). The copy cascode sources carry 3.8 to 4.0 fF against 3 fF. These wiring
+figures were read from the extraction of the drawing with 32 um cross cascodes; the cascodes are
+now 48 um. The table gives the filter on the extracted integrator (the drawing as it stands) from
+the whole sign-off run of signoff/robfilt.toml at commit e64e3c3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 40 20 20 20
 
    * - Figure
-     - tt, extracted
+     - tt
+     - slow_cold
+     - fast_hot
    * - Trim code
      - 16
-   * - Cutoff (MHz)
-     - 80.35
-   * - Ripple (dB)
-     - 0.526
-   * - Attenuation at 240 MHz (dB)
-     - 30.46
-   * - Excess phase at 80 MHz (deg)
-     - 0.181
+     - 12
+     - 23
    * - Integrator DC gain (dB)
-     - 45.35
+     - 52.36
+     - 48.62
+     - 44.96
+   * - Excess phase at 80 MHz (deg)
+     - 0.164
+     - 0.037
+     - 0.442
    * - Parasitic share of INT3's node (%)
-     - 42.3
+     - 42.9
+     - 47.0
+     - 38.8
    * - CMFB phase margin (deg)
-     - 58.7
+     - 58.9
+     - 64.3
+     - 60.0
+
+At tt the ac bench reads 79.52 MHz at code 16, 0.535 dB of ripple and 30.80 dB at 240 MHz.
 
 The lone drawn integrator, biased by kit transistors from bench current sources at I_B = 90 uA
-(benches/integ_block.sp), gives a DC current gain of 43.4 dB at tt, 41.1 dB at slow_cold and
-43.2 dB at fast_hot on the extracted netlist. Only slow_cold is judged, against the
-specification's 36 dB. The bench builds every bias the way bias_dac does, scaled to its own I_B.
+(benches/integ_block.sp), gave a DC current gain of 43.4 dB at tt, 41.1 dB at slow_cold and
+43.2 dB at fast_hot on the extracted netlist with 32 um cross cascodes, and gives 44.83 dB at
+slow_cold with 48 um ones (signoff run signoff/integrator.toml at commit e64e3c3). Only slow_cold
+is judged, against the specification's 36 dB. The bench builds every bias the way bias_dac does, scaled to its own I_B.
 The PMOS source replica is a plain 106 um diode, and vbx is the node replica taken down by an LVT
 follower and back up by a regular-VT diode fed from a long PMOS copy.
 

@@ -54,8 +54,9 @@ PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high).
 signoff/integrator.toml, on the drawn cell alone: DRC and LVS pass, and the lone integrator's DC
 gain from a bias made by the bench is 44.83 dB at slow_cold; its planted layout fault (a cross
 device's gate strapped to its own side) fails LVS. signoff/robfilt.toml's planted circuit fault
-is caught. The 100-sample run of the integrator's gain under mismatch is in doc/mismatch.rst,
-with the command that made it.
+is caught. The 100-sample run of the integrator's gain under mismatch at slow_cold (`make mismatch`
+at commit 96740fa, extracted integrator) has no sample below 36 dB, worst 38.6 dB; doc/mismatch.rst
+gives it with the command that made it.
 
 The CMFB margin is the lowest of the lone integrator and of every characteristic locus of the
 whole filter's three loops, opened together in normal and in test mode.
@@ -104,7 +105,7 @@ everything that failed stands in signoff/pending.
 | `make test` | builds the counter library and runs the unit tests (measurement code, counter in d_cosim) |
 | `make signoff` | the whole sign-off run |
 | `make devices` | device data of the integrator, written to doc/devices.rst |
-| `make mismatch` | 100 fixed seeds of the integ bench at slow_cold, summarised into doc/mismatch.rst (about 25 minutes, not in CI) |
+| `make mismatch` | 100 fixed seeds of the integ bench at slow_cold, summarised into doc/mismatch.rst (about 10 minutes on 8 cores, not in CI) |
 | `make layout` | draws the integrator with Magic into build/gds/integrator.gds, which every configuration extracts |
 | `make layout-png` | redraws doc/integrator_layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs the Python packages, `make test`, `make layout`, then `signoff run` on every configuration, and prints signoff/pending |
