@@ -152,7 +152,8 @@ the crossings were run, and only the findings on the bias and the integrator are
        diode is off. The swing reads 0.186 to 0.252 of the output copy's current at every
        crossing on the oscillator branch (count, schematic).
      - count amplitude_ib and osc_ratio at every corner and crossing, CI runs; the limiter's DC
-       transfer deck tests/cases/pf_branch_tb.sp, run by hand at design time, not in CI.
+       transfer deck tests/cases/pf_branch_tb.sp, which does not run at present (signoff/pending
+       limiter_transfer).
    * - D4
      - A triode lead at the diode's length tracks the diode's g_m, not the copies', so its
        resistance relative to the copies moves by -19 to +13% over the corners.
