@@ -292,7 +292,7 @@ PF branch and the extracted integrator). The row was widened to the cold 1.62 V 
 latter was found, and stays pending.
 
 The wider pair also raises the oscillation's swing: count read 0.25 to 0.35 I_B over the sixteen
-crossings (0.316 to 0.346 I_B at the 85 C crossings), over the 0.3 I_B of the amplitude budget,
+crossings (0.306 to 0.346 I_B at the 85 C crossings), over the 0.3 I_B of the amplitude budget,
 with count error 0.34 to 2.72% and start 77 to 193 ns. Putting the pair back at 4 um gave 0.29 to
 0.33 I_B at the 85 C crossings, a start of 356 ns at ss_1v62_m40_low and 44.3 mV on the tail at
 ss_1v62_85_high (count and headroom, five crossings), so the pair stays at 8 um and the amplitude
