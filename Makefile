@@ -47,7 +47,7 @@ devices:
 # 100 fixed seeds of the integ bench at slow_cold, about 10 minutes on 8 cores
 MISMATCH_RUN := $(SIGNOFF) sim $(CONFIG) integ --corner slow_cold --samples 100 --out build/mismatch
 mismatch: cosim layout
-	@# signoff sim exits 1 when a sample misses its row; every sample's figures are still read below
+	@# signoff sim exits 1 when a sample misses its row; robfilt.mismatch fails unless every sample asked for gave its figures
 	$(MISMATCH_RUN) > build/mismatch.log 2>&1; echo "signoff sim exit $$?" >> build/mismatch.log
 	$(PYTHON) -m robfilt.mismatch build/mismatch/spec/integ build/mismatch.log doc/mismatch.rst \
 		"$(MISMATCH_RUN)" "$$(git rev-parse --short HEAD)"

@@ -7,7 +7,7 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 
 * half copies of each int3 node, on in both modes so the nodes keep their load
 * one pair sets the reference, the other carries the state
-* cascodes at 3/4 of the integrator's copy-cascode density, so the copies keep 50 mV at 85 c
+* cascodes at 2/3 of the integrator's copy-cascode density, so the copies keep 50 mV at 85 c
 xrefp rcp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xrefn rcn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xrefcp gr vbnc rcp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -149,8 +149,10 @@ the crossings were run, and only the findings on the bias and the integrator are
      - serious
      - Both clips are zero-current clips: each side's excess flows into a diode that cuts off, and
        a pair on those diodes splits a fixed tail, so a side takes the whole tail once the other
-       diode is off. The swing reads 0.186 to 0.252 of the output copy's current at every
-       crossing on the oscillator branch (count, schematic).
+       diode is off. The swing read 0.186 to 0.252 of the output copy's current at every
+       crossing on the oscillator branch (count, schematic); with the PF pair widened for the
+       tail's headroom it reads 0.25 to 0.35 I_B (count, crossings run at commit e64e3c3,
+       extracted integrator), over the 0.3 I_B budget and pending.
      - count amplitude_ib and osc_ratio at every corner and crossing, CI runs; the limiter's DC
        transfer deck tests/cases/pf_branch_tb.sp, which does not run at present (signoff/pending
        limiter_transfer).
@@ -162,7 +164,8 @@ the crossings were run, and only the findings on the bias and the integrator are
        integ deck, schematic, not kept) gave 1.15, 0.58 and 0.42 degrees of excess-phase spread
        over the crossings, so the leads are at l = 2 um (see the failures page). The integ bench
        at the trimmed code then read -0.257 to +0.239 degrees over the crossings on the
-       oscillator branch (schematic).
+       oscillator branch (schematic). With the integrator extracted it reads -0.04 to +0.47
+       degrees (crossings run at commit e64e3c3), over the +-0.27 degree budget and pending.
      - integ excess_phase_deg and ac ripple_db at every corner and crossing, CI runs.
    * - D5
      - Headroom at the top code: the copies share the node's gate voltage, so at 85 C and code
@@ -192,7 +195,7 @@ the crossings were run, and only the findings on the bias and the integrator are
    * - X2
      - Test mode at 85 C and 1.62 V: no oscillation, so the count read nothing.
      - serious
-     - The current-domain limiter in pf_branch; every crossing now oscillates, start 66 to 208 ns (count, schematic, branch osc).
+     - The current-domain limiter in pf_branch; every crossing now oscillates, start 77 to 193 ns (count, crossings run at commit e64e3c3, extracted integrator).
      - count (osc_start_ns, growth) at every crossing, in CI.
    * - X3
      - Count against cutoff: 10.6 to 13.8% at cold low-passive and hot high-passive crossings,

@@ -269,7 +269,7 @@ copies' headroom at code 31, not by N0.
 PF branch headroom after the merge
 ----------------------------------
 
-With the PF mirror widened, the headroom bench still read -89.1 mV at ff_1v62_85_low (schematic
+With the PF mirror widened, the headroom bench still read -89.1 mV at ff_1v62_85_low (crossings run at commit 145ffb4, schematic
 PF branch, extracted integrator): the reference mirror's cascode, whose drain is the reference
 diode's own gate, had only 0.16 V across it at 0.25 V of V_DSAT. That cascode needs the reference
 diode's V_SG to exceed the diode's V_SD by its V_DSAT, which the lvt threshold at ff and 85 C does
@@ -277,37 +277,38 @@ not give at the integrator sources' density. The tail read 5.9 mV at ss_1v62_85_
 
 The first attempt made the mirror regular Vt and doubled the tail. The reference node fell by
 0.55 V, and the reference copies' NMOS cascodes under it read -22.5 mV (ff_1v62_85_low) and
--57.9 mV (ss_1v62_85_high), headroom bench, schematic.
+-57.9 mV (ss_1v62_85_high) (headroom bench, schematic PF branch, extracted integrator, not kept).
 
 The second attempt kept lvt, drew the mirror devices at 2.5 times the density and their cascodes
 at a quarter of it, quadrupled the tail and doubled the pair. The reference cascode read 28.1 mV
-at ff_1v62_85_low (headroom, schematic).
+at ff_1v62_85_low (headroom, schematic PF branch, extracted integrator, not kept).
 
 The third attempt is the circuit as it stands: mirror devices at three times the density (2.8 um
 fingers), cascodes at a quarter (8.5 um fingers), tail at 160 um, pair at 8 um and the half
 copies' cascodes at 6 um. The PF branch now keeps 50 mV at every crossing at 1.62 V. The row's
 least figures are the integrator's own copies, 49.7 mV at ff, 1.62 V, 85 C, and INT1's and INT3's
-copy cascodes in test mode, 43.5 mV at ss, 1.62 V, -40 C (headroom, candidate run on the schematic
-PF branch and the extracted integrator). The row was widened to the cold 1.62 V crossings when the
+copy cascodes in test mode, 43.5 mV at ss, 1.62 V, -40 C (headroom in the crossings run at
+commit e64e3c3, schematic PF branch, extracted integrator). The row was widened to the cold 1.62 V crossings when the
 latter was found, and stays pending.
 
 The wider pair also raises the oscillation's swing: count read 0.25 to 0.35 I_B over the sixteen
-crossings (0.306 to 0.346 I_B at the 85 C crossings), over the 0.3 I_B of the amplitude budget,
+crossings in the crossings run at commit e64e3c3 (extracted integrator) (0.306 to 0.346 I_B at the 85 C crossings), over the 0.3 I_B of the amplitude budget,
 with count error 0.34 to 2.72% and start 77 to 193 ns. Putting the pair back at 4 um gave 0.29 to
 0.33 I_B at the 85 C crossings, a start of 356 ns at ss_1v62_m40_low and 44.3 mV on the tail at
-ss_1v62_85_high (count and headroom, five crossings), so the pair stays at 8 um and the amplitude
+ss_1v62_85_high (count and headroom, five crossings, extracted integrator, not kept), so the pair stays at 8 um and the amplitude
 is listed as pending.
 
 Integrator gain at the hot top code
 -----------------------------------
 
-The clean-clone CI run read 35.53 dB at ff_1v62_85_high (integ at code 31, extracted integrator),
+The integ bench in the crossings configuration at commit 145ffb4 read 35.53 dB at ff_1v62_85_high (integ at code 31, extracted integrator),
 a residual of 1.67% of g_m. The cross cascode's V_GS grows with current and temperature, so the
 cross drain sits further below the node at the hot top code and the cross loses current. The
 cross cascodes were widened from 32 to 48 um (six 8 um fingers, drawn). integ then read 37.69 dB
 at ff_1v62_85_high and 37.7 to 57.6 dB over the sixteen crossings, with the residual at 0.13 to
-1.31% of g_m, positive at every crossing, and the drawn cell's integ_block 44.83 dB at slow_cold
-(candidate runs, extracted integrator).
+1.31% of g_m, positive at every crossing (integ in the crossings run at commit e64e3c3, extracted integrator),
+and the drawn cell's integ_block 44.83 dB at slow_cold (signoff run signoff/integrator.toml at
+commit e64e3c3).
 
 Tuning span out of reach with a linear DAC
 ------------------------------------------
@@ -318,7 +319,8 @@ circuit. With I_B = I_u (N0 + code) the first step in g_m is alpha / N0 and the 
 0.66, so a 4% step needs N0 of at least 17, which gives a span of 2.82 in current and about 1.63
 in g_m at the hot end, where alpha is near 0.47. The four 85 C, high-passive crossings need about
 8% more g_m than code 31 gives: with the wider cross cascodes the ac bench reads 70.45
-(ss_1v62_85_high) to 73.46 MHz (ff_1v98_85_high) there (candidate run, extracted integrator).
+(ss_1v62_85_high) to 73.46 MHz (ff_1v98_85_high) there (crossings run at commit e64e3c3,
+extracted integrator).
 Closing it needs copies nearer weak inversion, whose alpha is higher at both ends, or a DAC
 whose unit current rises with temperature independently of the resistor corner; neither is
 built.

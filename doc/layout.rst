@@ -90,8 +90,8 @@ estimated. Most of it sits in the PMOS cascodes, between the drain stripes and t
 (about 30 fF to sp or sn) and the gate (about 18 fF to vbpc), so it grows with the cascode width
 and not with the routing. The rest goes to the substrate (20 fF), the cross drain (5 fF) and the
 other node (3.6 fF). The copy cascode sources carry 3.8 to 4.0 fF against 3 fF. These wiring
-figures were read from the extraction of the drawing with 32 um cross cascodes; the cascodes are
-now 48 um. The table gives the filter on the extracted integrator (the drawing as it stands) from
+figures were read from an earlier extraction, when the cross cascodes were drawn at 32 um; they
+have not been read again since the cascodes became 48 um. The table gives the filter on the extracted integrator (the drawing as it stands) from
 the whole sign-off run of signoff/robfilt.toml at commit e64e3c3.
 
 .. list-table::

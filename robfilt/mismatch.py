@@ -11,6 +11,7 @@ from .bench import values
 LIMIT_DB = 36.0
 SAMPLE = re.compile(r"_sample_(\d+)$")
 SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of ([\w, ]+);", re.M)
+ASKED = re.compile(r"--samples (\d+)")
 
 
 def samples(folder):
@@ -29,6 +30,14 @@ def samples(folder):
         raise ValueError(f"{folder}: fewer than two samples")
     found.sort()
     return np.array([gain for _, gain, _ in found]), np.array([node for _, _, node in found])
+
+
+def asked(command):
+    """The number of samples the run's command asked for."""
+    match = ASKED.search(command)
+    if not match:
+        raise ValueError(f"the command names no --samples count: {command}")
+    return int(match.group(1))
 
 
 def netlists(log):
@@ -93,6 +102,8 @@ def main(argv):
         raise SystemExit("usage: python3 -m robfilt.mismatch RUN_FOLDER RUN_LOG PAGE COMMAND COMMIT")
     folder, log, out, command, commit = argv[1:]
     gain, node = samples(folder)
+    if len(gain) != asked(command):
+        raise ValueError(f"{folder}: {len(gain)} samples gave figures, the run asked for {asked(command)}")
     simulated = netlists(Path(log).read_text())
     Path(out).write_text(page(summary(gain, node), command, commit, simulated))
 

@@ -53,3 +53,15 @@ def test_netlists_names_the_schematic_cells():
 def test_netlists_without_the_line_fails():
     with pytest.raises(ValueError):
         mismatch.netlists("integ slow_cold: code=7, dc_gain_db=44.1\n")
+
+
+def test_run_short_of_its_samples_fails(tmp_path):
+    write_samples(tmp_path, [(50.0, 0.3), (40.0, 1.0)])
+    log = tmp_path / "run.log"
+    log.write_text("Not a sign-off. Schematic of bias_dac, steer; runs in x\n")
+    with pytest.raises(ValueError):
+        mismatch.main(["mismatch", str(tmp_path), str(log), str(tmp_path / "page.rst"),
+                       "signoff sim signoff/robfilt.toml integ --samples 3", "abc1234"])
+    mismatch.main(["mismatch", str(tmp_path), str(log), str(tmp_path / "page.rst"),
+                   "signoff sim signoff/robfilt.toml integ --samples 2", "abc1234"])
+    assert "2 fixed seeds" in (tmp_path / "page.rst").read_text()
