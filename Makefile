@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices mismatch layout layout-png clean
+.PHONY: all cosim sim test signoff devices mismatch records layout layout-png clean
 
 all: cosim
 
@@ -51,6 +51,16 @@ mismatch: cosim layout
 	$(MISMATCH_RUN) > build/mismatch.log 2>&1; echo "signoff sim exit $$?" >> build/mismatch.log
 	$(PYTHON) -m robfilt.mismatch build/mismatch/spec/integ build/mismatch.log doc/mismatch.rst \
 		"$(MISMATCH_RUN)" "$$(git rev-parse --short HEAD)"
+
+# the model's records and the datasheet's plots, about 5 minutes on 8 cores
+RECORDS := build/records
+records: cosim layout
+	rm -rf $(RECORDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out $(RECORDS)/corners_model
+	$(SIGNOFF) sim $(CONFIG) curve --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out $(RECORDS)/corners_curve
+	$(SIGNOFF) sim signoff/crossings.toml model --samples 0 -j 8 --out $(RECORDS)/crossings_model
+	$(SIGNOFF) sim signoff/crossings.toml curve --samples 0 -j 8 --out $(RECORDS)/crossings_curve
+	$(PYTHON) -m robfilt.records $(RECORDS) doc "make records" "$$(git rev-parse --short HEAD)"
 
 signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)

@@ -6,6 +6,7 @@ at balance by a bench dc servo. The model's cutoff, ripple and noise are printed
 transistors' at the same code.
 """
 
+import dataclasses
 import re
 
 import numpy as np
@@ -161,33 +162,55 @@ def block_deck(index, code):
     return "\n".join(lines), "\n".join(control)
 
 
-def read_block(index):
+def read_block(index, stem=None):
     """Frequency, copy gain, node admittance and, for int3, the output voltage."""
     count = 3 if index == 3 else 2
-    data = np.loadtxt(bench.folder() / f"block{index}.txt", ndmin=2)
+    name = f"{stem or f'block{index}'}.txt"
+    data = np.loadtxt(bench.folder() / name, ndmin=2)
     if data.shape[1] != 3 * count or data.shape[0] < 10:
-        raise bench.SimulationError(f"block{index}.txt: expected {3 * count} columns, got {data.shape}")
+        raise bench.SimulationError(f"{name}: expected {3 * count} columns, got {data.shape}")
     freq = data[:, 0]
     vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
     return freq, vectors
 
 
-def read_noise(index):
-    data = np.loadtxt(bench.folder() / f"noise{index}.txt", ndmin=2)
-    if data.shape[1] != 2 or data.shape[0] < 3:
-        raise bench.SimulationError(f"noise{index}.txt: expected 2 columns, got {data.shape}")
-    return float(np.exp(np.interp(np.log(model.NOISE_HZ), np.log(data[:, 0]), np.log(data[:, 1]))))
+def read_spectrum(name):
+    """Frequency and noise density of a wrdata noise file."""
+    data = np.loadtxt(bench.folder() / name, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 3 or not np.all(np.isfinite(data)):
+        raise bench.SimulationError(f"{name}: expected 2 finite columns, got {data.shape}")
+    return data[:, 0], data[:, 1]
+
+
+def spectrum_at(spectrum, freq):
+    return np.exp(np.interp(np.log(freq), np.log(spectrum[0]), np.log(spectrum[1])))
 
 
 def filter_noise(code):
-    """The transistors' input noise at 10 MHz from .noise on the whole filter at the code."""
+    """The transistors' input noise spectrum from .noise on the whole filter at the code."""
     body = bench.surroundings(code=code)
     control = [f"noise v(outp, outn) iin {NOISE_SWEEP}", "setplot noise1", "wrdata filter_noise.txt inoise_spectrum"]
     bench.run("filter_noise", body, "\n".join(control))
-    data = np.loadtxt(bench.folder() / "filter_noise.txt", ndmin=2)
-    if data.shape[1] != 2 or data.shape[0] < 3:
-        raise bench.SimulationError(f"filter_noise.txt: expected 2 columns, got {data.shape}")
-    return float(np.exp(np.interp(np.log(model.NOISE_HZ), np.log(data[:, 0]), np.log(data[:, 1]))))
+    return read_spectrum("filter_noise.txt")
+
+
+def write_records(integrators, output, spectra, transistor_noise, freq, gain_db):
+    """The model beside the transistors, for the datasheet's plots: response.csv, noise.csv."""
+    model_db = model.voltage_gain_db(integrators, output, freq)
+    np.savetxt(bench.folder() / "response.csv", np.column_stack([freq, gain_db - gain_db[0], model_db]),
+               delimiter=",", header="freq_hz,transistors_db,model_db", comments="")
+    rows = []
+    for point in transistor_noise[0]:
+        at_point = [dataclasses.replace(each, noise=float(spectrum_at(spectrum, point)))
+                    for each, spectrum in zip(integrators, spectra)]
+        rows.append((point, model.input_noise(at_point, output, [point], temp())[0],
+                     spectrum_at(transistor_noise, point)))
+    np.savetxt(bench.folder() / "noise.csv", np.array(rows), delimiter=",",
+               header="freq_hz,model_a_rthz,transistors_a_rthz", comments="")
+
+
+def temp():
+    return float(bench.setting("SIGNOFF_TEMP"))
 
 
 def main():
@@ -197,6 +220,7 @@ def main():
     print(f"code = {code}")
 
     integrators = []
+    spectra = []
     output = None
     for index in (1, 2, 3):
         body, control = block_deck(index, code)
@@ -204,7 +228,8 @@ def main():
         if "copy_bias" not in bench.values(log):
             raise bench.SimulationError(f"block{index} printed no copy bias")
         block_freq, vectors = read_block(index)
-        fitted = model.fit_integrator(block_freq, vectors[0], vectors[1], read_noise(index))
+        spectra.append(read_spectrum(f"noise{index}.txt"))
+        fitted = model.fit_integrator(block_freq, vectors[0], vectors[1], float(spectrum_at(spectra[-1], model.NOISE_HZ)))
         integrators.append(fitted)
         print(f"int{index}_gain = {fitted.gain:.5g}")
         print(f"int{index}_gm_ms = {fitted.gm * 1e3:.5g}")
@@ -218,9 +243,10 @@ def main():
             print(f"r_load_ohm = {output.r_load:.5g}")
             print(f"p_out_mhz = {output.p_out / 2 / np.pi / 1e6:.5g}")
 
-    predicted = model.predict(integrators, output, float(bench.setting("SIGNOFF_TEMP")))
+    predicted = model.predict(integrators, output, temp())
     transistor_cutoff = cutoffs[code]
     transistor_noise = filter_noise(code)
+    write_records(integrators, output, spectra, transistor_noise, freq, gain_db)
     print(f"model_cutoff_mhz = {predicted['cutoff_hz'] / 1e6:.4f}")
     print(f"cutoff_mhz = {transistor_cutoff / 1e6:.4f}")
     print(f"cutoff_err_pct = {abs(predicted['cutoff_hz'] / transistor_cutoff - 1) * 100:.3f}")
@@ -229,7 +255,7 @@ def main():
     print(f"model_atten240_db = {predicted['atten240_db']:.3f}")
     print(f"atten240_db = {measure.attenuation(freq, gain_db, measure.STOPBAND_HZ):.3f}")
     print(f"model_noise_pa = {predicted['noise'] * 1e12:.4g}")
-    print(f"noise_pa = {transistor_noise * 1e12:.4g}")
+    print(f"noise_pa = {spectrum_at(transistor_noise, model.NOISE_HZ) * 1e12:.4g}")
 
 
 if __name__ == "__main__":
