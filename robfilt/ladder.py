@@ -18,13 +18,12 @@ def _frequencies(freq, f_c):
     return freq, f_c
 
 
-def response(freq, f_c):
-    """Complex transfer of the ladder at freq, normalised to its DC value."""
+def states(freq, f_c):
+    """Complex V1, I2 and V3 over the source voltage at freq, along the last axis."""
     freq, f_c = _frequencies(freq, f_c)
     w_c = 2 * np.pi * f_c
     c1, l2, c3 = X1 / w_c, X2 / w_c, X3 / w_c
 
-    # states V1, I2, V3 driven by the source voltage
     a = np.array([
         [-1 / c1, -1 / c1, 0],
         [1 / l2, 0, -1 / l2],
@@ -33,11 +32,14 @@ def response(freq, f_c):
     b = np.array([1 / c1, 0, 0])
 
     s = 2j * np.pi * freq.reshape(-1, 1, 1)
-    states = np.linalg.solve(s * np.eye(3) - a, np.broadcast_to(b, (s.shape[0], 3))[..., None])
-    v3 = states[:, 2, 0].reshape(freq.shape)
+    solved = np.linalg.solve(s * np.eye(3) - a, np.broadcast_to(b, (s.shape[0], 3))[..., None])
+    return solved[..., 0].reshape(freq.shape + (3,))
 
+
+def response(freq, f_c):
+    """Complex transfer of the ladder at freq, normalised to its DC value."""
     # a doubly terminated ladder passes half the source voltage at DC
-    return 2 * v3
+    return 2 * states(freq, f_c)[..., 2]
 
 
 def chebyshev_gain_db(freq, f_c, ripple_db=0.5, order=3):
