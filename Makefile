@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices mismatch records layout layout-png clean
+.PHONY: all cosim sim test signoff devices mismatch records thd-sweep layout layout-png clean
 
 all: cosim
 
@@ -61,6 +61,10 @@ records: cosim layout
 	$(SIGNOFF) sim signoff/crossings.toml model --samples 0 -j 8 --out $(RECORDS)/crossings_model
 	$(SIGNOFF) sim signoff/crossings.toml curve --samples 0 -j 8 --out $(RECORDS)/crossings_curve
 	$(PYTHON) -m robfilt.records $(RECORDS) doc "make records" "$$(git rev-parse --short HEAD)"
+
+# the model's THD against I_B, about 15 seconds on one core
+thd-sweep:
+	$(PYTHON) -m benches.thd_sweep "$$(git rev-parse --short HEAD)"
 
 signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
