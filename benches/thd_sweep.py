@@ -201,8 +201,9 @@ def page(commit, figures):
         "----",
         "",
         f"The copy bias of {I_B_TYPICAL * 1e6:.2f} uA and the copy g_m of {GM_TYPICAL * 1e3:.4f} mS at tt and "
-        f"code 16 are the block figures of the extracted integrator from ``{TYPICAL_RUN}``, taken as given and "
-        "not rerun here. The slope factor n comes from a dc sweep of one copy device "
+        f"code 16 are the block figures int1_bias_ua and int1_gm_ms of the extracted integrator from "
+        f"``{TYPICAL_RUN}`` (commit 55ec187, repeated by ``make records``); this page does not rerun them. "
+        "The slope factor n comes from a dc sweep of one copy device "
         f"({DEVICE}, w={COPY_SIZE[0]} l={COPY_SIZE[1]}) with the kit's tt models at {TEMPERATURE} C and "
         f"{DRAIN_V} V on its drain, as the steepest log(I_D) against V_GS (at {gate * 1e3:.0f} mV). "
         "IC follows from g_m n U_T / I = 2 / (1 + sqrt(1 + 4 IC)). The codes' range is "
