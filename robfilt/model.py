@@ -73,23 +73,6 @@ class Output:
         return 2 * self.r_load / (1 + s / self.p_out)
 
 
-def from_mapping(values, prefix):
-    """An Integrator from a name -> value mapping, keys PREFIX_gain, PREFIX_gm and so on."""
-    missing = [f"{prefix}_{field.name}" for field in fields(Integrator) if f"{prefix}_{field.name}" not in values]
-    if missing:
-        raise ValueError(f"missing model parameters: {', '.join(missing)}")
-    numbers = {}
-    for field in fields(Integrator):
-        raw = values[f"{prefix}_{field.name}"]
-        if isinstance(raw, bool):
-            raise ValueError(f"{prefix}_{field.name} is not a number: {raw!r}")
-        try:
-            numbers[field.name] = float(raw)
-        except (TypeError, ValueError) as error:
-            raise ValueError(f"{prefix}_{field.name} is not a number: {raw!r}") from error
-    return Integrator(**numbers)
-
-
 def ideal(f_c, gain=1e9, noise=1e-12):
     """Lossless integrators of the 0.5 dB prototype scaled to f_c, with no excess phase."""
     w_c = 2 * np.pi * f_c

@@ -106,27 +106,28 @@ def test_fit_output():
 
 
 @pytest.mark.parametrize("broken", [
-    {"int1_gain": "abc"},
-    {"int1_gm": "nan"},
-    {"int1_c_i": -1e-12},
-    {"int1_z1": 0},
-    {"int1_p1": float("inf")},
-    {"int1_gain": 0.5},
-    {"int1_noise": True},
+    {"gain": "abc"},
+    {"gm": float("nan")},
+    {"c_i": -1e-12},
+    {"z1": 0},
+    {"p1": float("inf")},
+    {"gain": 0.5},
+    {"noise": True},
 ])
 def test_garbled_parameters_fail(broken):
-    values = {"int1_gain": 400, "int1_gm": 6e-4, "int1_c_i": 1.9e-12, "int1_z1": 2.6e10,
-              "int1_p1": 2.1e10, "int1_noise": 7e-12}
-    assert isinstance(model.from_mapping(values, "int1"), model.Integrator)
+    values = {"gain": 400, "gm": 6e-4, "c_i": 1.9e-12, "z1": 2.6e10, "p1": 2.1e10, "noise": 7e-12}
+    assert isinstance(model.Integrator(**values), model.Integrator)
     values.update(broken)
     with pytest.raises(ValueError):
-        model.from_mapping(values, "int1")
+        model.Integrator(**values)
 
 
 def test_missing_parameter_fails():
-    with pytest.raises(ValueError, match="int2_p1"):
-        model.from_mapping({"int2_gain": 400, "int2_gm": 6e-4, "int2_c_i": 1.9e-12, "int2_z1": 2.6e10,
-                            "int2_noise": 7e-12}, "int2")
+    with pytest.raises(TypeError, match="p1"):
+        model.Integrator(gain=400, gm=6e-4, c_i=1.9e-12, z1=2.6e10, noise=7e-12)
+
+    with pytest.raises(ValueError):
+        model.Output(r_load=float("nan"), p_out=4e9)
 
 
 def test_wrong_count_of_integrators_fails():
