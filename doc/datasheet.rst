@@ -1,0 +1,533 @@
+Datasheet
+=========
+
+robfilt is a third-order 0.5 dB Chebyshev lowpass that works in the current domain. It is the
+channel-select filter of a wideband receiver's baseband on SKY130. A 5-bit code trims its cutoff
+to 80 MHz from a 1.62 to 1.98 V supply over -40 to 85 C. The filter takes a differential signal
+current and drives a differential voltage across two 1 kohm res_high_po loads to VDD. It is a
+leapfrog of three fully balanced integrators on the states V1, I2 and V3 of a doubly terminated
+ladder (X1 = X3 = 1.5963, X2 = 1.0967). Each integrator's diode conductance is cancelled by a
+cascoded cross-coupled pair, so the integrating node sees almost no loss. In test mode INT2 and
+INT3 close into a quadrature oscillator whose frequency is a fixed ratio of the cutoff, and an
+on-chip counter gives the tester a 10-bit count of its cycles over 3.2 us.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IINP, IINN
+     - input
+     - differential signal current, entering IINP and leaving IINN, no DC path
+   * - IREF
+     - input
+     - 10 uA reference current from a source to VDD, pin near 0.8 V
+   * - CODE[4:0]
+     - input
+     - tuning code, CMOS levels of VDD
+   * - TE
+     - input
+     - test enable, asserted high
+   * - CLK_REF
+     - input
+     - 10 MHz tester clock, used in test mode only
+   * - OUTP, OUTN
+     - output
+     - differential voltage, about 90 mV below VDD, for a next stage of up to 0.2 pF per pin
+   * - COUNT[9:0]
+     - output
+     - oscillator cycles in the 3.2 us window, valid while DONE is high
+   * - DONE
+     - output
+     - high once COUNT is frozen, until TE falls
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current IREF
+     -
+     - 10
+     -
+     - uA
+   * - Input, in band
+     -
+     -
+     - 40
+     - uA peak per pin
+   * - Source across IINP and IINN
+     - 100
+     -
+     -
+     - kohm, with up to 0.1 pF per pin
+   * - Tester clock CLK_REF
+     -
+     - 10
+     -
+     - MHz
+   * - Load per output pin
+     -
+     -
+     - 0.2
+     - pF
+
+Normal operation
+----------------
+
+With TE low the filter passes the input current to the output as a transimpedance of R_L, 1 kohm,
+at low frequency, with the 0.5 dB ripple band ending at the cutoff. The cutoff is set by g_m of the
+integrators' copies over their node capacitance, so it follows the bias current, which the code
+sets as I_B = I_u (17 + code) with I_u = 3.15 uA at typical. The cutoff rises at every step of the
+code at every corner and crossing (largest step 3.93%), so the code that gives 80 MHz is unique.
+The typical part trims at code 16, with I_B = 90.1 uA in each integrator branch, and draws
+6.52 mW.
+
+Results
+-------
+
+The transistor figures come from ``signoff run`` on signoff/robfilt.toml and
+signoff/crossings.toml at commit e64e3c3. The circuit has not changed since that commit. In every
+run the integrator is the drawn cell, extracted from its layout with capacitance only, and the bias,
+steering, replica, PF branch and slicer are their schematics. Every figure is taken at the code that
+the bench's own trim picks at that corner. The model's error comes from ``make records`` at commit
+01079e5 (doc/records.rst), which runs the model bench at every corner and crossing.
+
+At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and C; fast_hot: ff,
+85 C, 1.98 V, low R and C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - 8 mismatch samples
+   * - Trim code
+     -
+     - 16
+     - 12
+     - 23
+     -
+   * - Cutoff (MHz)
+     - 76 to 84
+     - 79.52
+     - 79.57
+     - 79.86
+     - 79.53 to 80.55 at tt
+   * - Passband ripple (dB)
+     - at most 1.0
+     - 0.535
+     - 0.500
+     - 0.616
+     - 0.517 to 0.575 at tt
+   * - Attenuation at 240 MHz (dB)
+     - at least 26
+     - 30.80
+     - 30.81
+     - 30.81
+     -
+   * - THD, 40 uA at 10 MHz, mid code (%)
+     - at most 1
+     - 0.121
+     - 0.137
+     - 0.151
+     - 0.120 to 0.149 at tt
+   * - Count error (%)
+     - at most 4
+     - 0.14
+     - 0.34
+     - 2.16
+     - 0.47 to 1.60 at tt (4 samples)
+   * - Oscillator start (ns)
+     - at most 800
+     - 105
+     - 146
+     - 90
+     -
+   * - Integrator DC gain (dB)
+     - at least 36
+     -
+     - 48.62
+     -
+     - 38.61 to 59.20 at slow_cold
+   * - CMFB phase margin (deg)
+     - at least 45
+     - 58.9
+     - 64.3
+     - 60.0
+     -
+   * - Power-up (ns)
+     - at most 1000
+     - 702
+     - 916
+     - 529
+     -
+   * - Rejection of 240 MHz against 10 MHz from power-up (dB)
+     - at least 26
+     - 30.79
+     - 30.79
+     - 30.80
+     -
+   * - Rejection after a test-mode excursion (dB)
+     - at least 26
+     - 30.88
+     -
+     -
+     -
+   * - Power, mid code, oscillator off (mW)
+     - at most 11
+     - 6.52
+     -
+     -
+     -
+   * - Input noise at 10 MHz, .noise estimate (pA/rtHz)
+     - at most 20 (stretch)
+     - 15.94
+     -
+     -
+     -
+   * - Model cutoff against transistors (%)
+     - at most 3
+     - 0.78
+     - 1.09
+     - 0.75
+     -
+
+At the sixteen crossings of ss or ff, 1.62 or 1.98 V, -40 or 85 C and low or high passives
+(named PROCESS_VDD_TEMP_PASSIVES), with the same limits and the project's own headroom row of at
+least 50 mV at code 31:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Cutoff (MHz)
+     - Ripple (dB)
+     - Atten. 240 MHz (dB)
+     - THD (%)
+     - Count error (%)
+     - Start (ns)
+     - Integrator gain (dB)
+     - CMFB margin (deg)
+     - Power-up (ns)
+     - Rejection (dB)
+     - Headroom (mV)
+     - Model error (%)
+   * - ss_1v62_m40_low
+     - 79.03
+     - 0.6329
+     - 31.13
+     - 0.1262
+     - 1.134
+     - 193.3
+     - 46.83
+     - 64.94
+     - 931.8
+     - 31.09
+     - 43.5
+     - 1.09
+   * - ss_1v62_m40_high
+     - 79.57
+     - 0.5
+     - 30.81
+     - 0.1367
+     - 0.34
+     - 146.1
+     - 48.62
+     - 64.3
+     - 916.1
+     - 30.79
+     - not run
+     - 1.09
+   * - ss_1v62_85_low
+     - 80.08
+     - 0.6178
+     - 30.69
+     - 0.1573
+     - 2.424
+     - 115
+     - 39.54
+     - 60.07
+     - 606.8
+     - 30.7
+     - 65.7
+     - 1.13
+   * - ss_1v62_85_high
+     - 70.45
+     - 0.5
+     - 33.85
+     - 0.1695
+     - 0.54
+     - 108.4
+     - 39.11
+     - 61.4
+     - 636.6
+     - 33.85
+     - 65.7
+     - 0.89
+   * - ss_1v98_m40_low
+     - 79.45
+     - 0.6206
+     - 30.98
+     - 0.125
+     - 0.585
+     - 157.3
+     - 51.09
+     - 65.11
+     - 921.9
+     - 30.94
+     - not run
+     - 0.70
+   * - ss_1v98_m40_high
+     - 79.84
+     - 0.5
+     - 30.67
+     - 0.1352
+     - 1.063
+     - 128.6
+     - 54.5
+     - 64.29
+     - 896.9
+     - 30.64
+     - not run
+     - 0.55
+   * - ss_1v98_85_low
+     - 79.95
+     - 0.6404
+     - 30.86
+     - 0.1461
+     - 1.734
+     - 98
+     - 46.09
+     - 58.56
+     - 600.4
+     - 30.86
+     - not run
+     - 0.89
+   * - ss_1v98_85_high
+     - 72.44
+     - 0.5
+     - 33.29
+     - 0.1575
+     - 0.926
+     - 87.9
+     - 44.69
+     - 60.65
+     - 603.5
+     - 33.29
+     - not run
+     - 0.74
+   * - ff_1v62_m40_low
+     - 81.04
+     - 0.5945
+     - 30.32
+     - 0.1155
+     - 0.967
+     - 138
+     - 49.54
+     - 65.05
+     - 859.5
+     - 30.28
+     - 64.9
+     - 0.80
+   * - ff_1v62_m40_high
+     - 79.77
+     - 0.5027
+     - 30.52
+     - 0.1245
+     - 0.61
+     - 120.8
+     - 50.67
+     - 64.6
+     - 827.4
+     - 30.5
+     - not run
+     - 0.69
+   * - ff_1v62_85_low
+     - 79.89
+     - 0.5921
+     - 30.65
+     - 0.164
+     - 2.723
+     - 98.6
+     - 39.48
+     - 61.38
+     - 537.6
+     - 30.65
+     - 49.7
+     - 1.00
+   * - ff_1v62_85_high
+     - 71.07
+     - 0.5
+     - 33.46
+     - 0.1764
+     - 0.813
+     - 89
+     - 37.69
+     - 63.4
+     - 546
+     - 33.46
+     - 49.7
+     - 0.81
+   * - ff_1v98_m40_low
+     - 79.61
+     - 0.5972
+     - 30.86
+     - 0.1145
+     - 0.777
+     - 140.1
+     - 54.42
+     - 65.71
+     - 848.7
+     - 30.79
+     - not run
+     - 0.61
+   * - ff_1v98_m40_high
+     - 80.63
+     - 0.509
+     - 30.29
+     - 0.1232
+     - 1.117
+     - 102.8
+     - 57.58
+     - 64.71
+     - 793.5
+     - 30.25
+     - not run
+     - 0.45
+   * - ff_1v98_85_low
+     - 79.86
+     - 0.6156
+     - 30.81
+     - 0.151
+     - 2.157
+     - 90
+     - 44.96
+     - 59.98
+     - 528.6
+     - 30.8
+     - not run
+     - 0.75
+   * - ff_1v98_85_high
+     - 73.46
+     - 0.5
+     - 32.81
+     - 0.1625
+     - 1.147
+     - 76.6
+     - 41.98
+     - 62.78
+     - 516.5
+     - 32.81
+     - not run
+     - 0.58
+
+The cutoff misses its row at the four crossings at 85 C with high passives, where code 31 reaches
+only 70.45 to 73.46 MHz. The headroom misses by 6.5 mV at ss_1v62_m40_low and by 0.3 mV at
+ff_1v62_85_low. Both stand open in signoff/pending, and doc/failures.rst records the attempts
+and the analysis.
+
+The counter's logic figures and the flow's slack and violations are given in the section on the
+counter below.
+
+Code to cutoff
+--------------
+
+.. image:: code_curve.png
+
+The model's cutoff at every code rises from 55.6 MHz at code 0 to 93.3 MHz at code 31 at tt, from
+56.5 to 103.0 MHz at slow_cold and from 55.5 to 83.4 MHz at fast_hot. Over the crossings the model
+and the whole filter's ac sweep agree within 1.7% at every code. doc/records.rst gives the curve at
+every corner and crossing, from ``make records``.
+
+.. image:: response.png
+
+The response at the trimmed code is shown at each locked corner, from the transistors (solid) and
+the model (dashed). The model's input noise follows the transistors' .noise estimate to within
+10% from 1 to 100 MHz (noise.png, same run).
+
+.. image:: noise.png
+
+The THD against I_B sweep of the model's large-signal form (``make thd-sweep``, doc/thd_sweep.rst)
+gives 0.13% at the typical bias and stays below 1% for every I_B above 40 uA, which leaves the
+whole code range with margin.
+
+Test mode and the count-to-cutoff ratio
+---------------------------------------
+
+Raising TE steers the INT1 to INT2 copy and most of INT3's damping away, enables the PF branch and
+the slicer, and releases the counter. The oscillator runs at about 0.74 of the cutoff, near
+59 MHz when the filter is trimmed. The counter waits 8 clk_ref periods for the oscillation to
+settle, counts rising oscillator edges for 32 periods (3.2 us), copies the frozen count into the
+clk_ref domain two periods later and raises DONE. COUNT saturates at 1023, and a dead oscillator
+reads 0 with DONE raised. DONE and COUNT hold until TE falls, and a low TE clears both clock domains.
+
+The cutoff is inferred from the count as
+
+    f_c = K COUNT,  K = 0.42466 MHz per count.
+
+K is fixed once, as the measured cutoff over the measured oscillator frequency times 3.2 us, from
+one trimmed typical run of the count bench (``signoff sim signoff/robfilt.toml count --corner tt
+--samples 0``, schematic, code 14: cutoff 79.431 MHz, oscillator 58.452 MHz). The same K is used
+at every corner, so the count error in the tables includes the spread of the oscillator ratio. A
+trimmed part reads near 188 counts (80 MHz / K), and one count is 0.53% of the cutoff.
+
+Trim procedure
+--------------
+
+The tester trims each part from the count alone.
+
+1. Set CODE to 16 with TE low, and wait 1 us for the bias and CMFB to settle.
+2. Raise TE and wait for DONE, which rises 42 clk_ref periods after the first clk_ref edge that
+   sees TE high, about 4.4 us.
+3. Read COUNT and infer the cutoff as K COUNT.
+4. Lower TE for at least one clk_ref period, step CODE up if the inferred cutoff is below 80 MHz
+   and down if it is above, and repeat from the wait in step 1.
+5. Keep the code whose count lies nearest 188.
+
+A binary search over the five bits takes five measurements, about 5.5 us each with the 1 us
+settling wait, so the trim takes about 28 us of tester time at 10 MHz. Because the cutoff rises
+monotonically with the code, the search cannot settle on a wrong branch. The 1 us wait is taken from
+the power-up bench, in which the bias and CMFB settle within 0.93 us of the supply ramp at every
+corner and crossing; no run steps the code alone, so the settling after a code step is not
+simulated.
+
+Counter
+-------
+
+LOGIC
+
+Layout
+------
+
+.. image:: integrator_layout.png
+
+The integrator with its CMFB is drawn with the kit's device generators by layout/integrator.tcl, as
+doc/layout.rst describes. DRC and LVS pass in signoff/integrator.toml, and every whole-filter run
+above simulates its extracted netlist.
