@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices mismatch layout layout-png clean
+.PHONY: all cosim sim test signoff devices logic mismatch layout layout-png clean
 
 all: cosim
 
@@ -43,6 +43,10 @@ test: cosim
 
 devices:
 	$(PYTHON) -m benches.devices
+
+logic:
+	$(PYTHON) -m benches.logic
+	$(PYTHON) -m benches.reset
 
 # 100 fixed seeds of the integ bench at slow_cold, about 10 minutes on 8 cores
 MISMATCH_RUN := $(SIGNOFF) sim $(CONFIG) integ --corner slow_cold --samples 100 --out build/mismatch
