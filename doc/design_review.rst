@@ -6,7 +6,7 @@ finding with its failing case, its severity, the fix taken in the circuit, and t
 that covers it. Rows R1 to R12 come from the review of the plan. C1 comes from a second review of
 the plan, made by reading alone. D1 to D6 come from a review of the architecture changes made after
 the crossings were run, and only the findings on the bias and the integrator are listed here.
-"Not run yet" means that no simulation covers the case so far.
+Each row names the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,9 @@ the crossings were run, and only the findings on the bias and the integrator are
        about +-I_B, so a state of 0.5 I_B gives 1.7 to 2.8% against the 1% row.
      - serious
      - I_B of about 80 uA at the typical trim code, so the states stay near 0.25 I_B.
-     - thd at every corner and its 8 samples. The THD against I_B sweep of the model is not run
-       yet, because the model is not built.
+     - thd at every corner, crossing and its 8 samples. ``make thd-sweep`` (doc/thd_sweep.rst)
+       sweeps I_B in the large-signal model: 0.13% at the typical bias, above 1% only below
+       about 40 uA.
    * - R2
      - Test mode: a feedback copy with the same curve as the loop copies only stops the
        oscillation when the loop copies compress, which moves f_osc far from 0.7558 f_c.
@@ -45,8 +46,8 @@ the crossings were run, and only the findings on the bias and the integrator are
        cascodes take their gate from VBX, which follows the node replica, so the cross drain
        tracks the node. integ holds the node at balance with a bench dc servo and prints
        dc_gain_db and the signed node_g_pct.
-     - integ at slow_cold with 8 samples in CI, node_g_pct at every corner. The 100-sample run is
-       not run yet.
+     - integ at slow_cold with 8 samples in CI, node_g_pct at every corner and crossing. The
+       100-sample run is X7's.
    * - R4
      - Ripple: the cascode and copy parasitics give 1.6 to 1.9 degrees of excess phase at
        80 MHz, which raises the ripple above 1 dB.
@@ -74,7 +75,11 @@ the crossings were run, and only the findings on the bias and the integrator are
      - A low te clears the osc domain asynchronously and is released through two osc flops. The
        frozen count is copied two clk_ref periods after the window closes.
      - The d_cosim tests of the counter (two te pulses, te dropped mid-window, a dead osc). The
-       logic bench and the Icarus reset test are not built yet.
+       logic bench in Icarus against its own reference model: osc static low and high during
+       reset from unknown power-up states, two te pulses, te dropped mid-window, osc stuck low
+       and high, saturation, and 55 runs at fixed-seed random frequencies and phases. The
+       Icarus reset test with osc held low. A planted synchronous osc-domain clear fails the
+       logic bench.
    * - R8
      - Trim: with N0 = 13 and an exponent of 0.63 to 0.7 the first step exceeds 4%.
      - moderate
@@ -88,7 +93,8 @@ the crossings were run, and only the findings on the bias and the integrator are
      - serious
      - The slicer reads its own small copies of INT3's state on loads near mid-supply, with an
        nfet pair, an AC-coupled inverter and a gated NOR.
-     - count at every corner. The slicer alone at the crossings is not run yet.
+     - count at every corner and crossing, where the slicer clocks the counter in the whole
+       filter. The slicer's own deck, tests/cases/slicer_tb.sp, is in no run at the crossings.
    * - R10
      - Parasitic share: at the plan's sizes the unit gates put 74% of C2 on the node.
      - moderate
