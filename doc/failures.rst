@@ -336,3 +336,27 @@ e64e3c3), against the +-0.27 degree budget; the spread follows the MIM corner. L
 lowered the ripple-band edge: ss_1v62_85_low then trimmed at code 31 and the hot, high-passive
 crossings fell to 69.3 to 72.3 MHz (ac and integ, sixteen crossings, extracted integrator, not
 kept). The leads stay at 340 and 115 um, and the excess phase is listed as pending.
+
+Model fit of the lead and the copies' pole
+------------------------------------------
+
+The first model bench fitted (1 + s / z1) / (1 + s / p1) to what was left of each integrator's
+transfer over 20 to 300 MHz. At tt it returned z1 at -325 MHz and stopped (``signoff sim
+signoff/robfilt.toml model --corner tt``, working tree before commit 55ec187). The lead and the
+copies' pole lie near 4 and 3.3 GHz and nearly cancel, so the two columns of the linear fit are
+almost parallel and only their difference is defined. The bench now takes p1 from the copies'
+transconductance g_m(f) and z1 from the node admittance, each a one-parameter fit.
+
+INT3's block without its damping copy
+-------------------------------------
+
+The first lone INT3 deck held its own damping copy's output at a fixed node, so INT3's node lost
+one copy's DC current and the load of its steering. INT3 read a gain of 3124 against INT2's 413 at
+tt, and at ff_1v98_m40_high its node conductance turned negative and the model stopped on a
+negative gain (``signoff sim signoff/crossings.toml model``, same working tree). A replica of the
+damping path now lands on INT3's node through its steering, as in the top cell. INT3 then reads a
+gain of 414 and 51 fF more node capacitance, and the model's cutoff error went from 0.02 to 0.62%
+over the crossings to 0.45 to 1.13% (commit 55ec187, ``make records`` at 01079e5). The model now sits
+0.5 to 1.1% below the transistors at every corner. The closer figure before was two errors
+cancelling, and the remaining offset is not explained. The model also accepts a negative gain now,
+since a node that the cross pair over-cancels is stable inside the leapfrog.
