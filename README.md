@@ -23,8 +23,14 @@ SystemVerilog counter reads against a 10 MHz tester clock.
 
 ## Results
 
-The figures below come from `signoff run` on the three configurations at commit e64e3c3, run
-one after another from the project's root as CI runs them. In every whole-filter run the
+doc/datasheet.rst is the filter's reference manual: pins, operating conditions, the results at every
+corner and crossing, the code-to-cutoff curve, the count-to-cutoff ratio and the tester's trim
+procedure.
+
+The circuit figures below come from `signoff run` on the three configurations at commit e64e3c3,
+run one after another from the project's root as CI runs them; the circuit has not changed since.
+The model's figures come from `make records` at commit 01079e5 (doc/records.rst), and the logic
+figures from `signoff sim signoff/robfilt.toml logic` and `reset` at commit b265f24. In every whole-filter run the
 integrator is the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the
 bias, steering, replica, PF branch and slicer are their schematics. Mismatch rows use the kit's
 mismatch models with fixed seeds. The locked corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C,
@@ -48,8 +54,10 @@ PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high).
 | Power, mid code, oscillator off (mW) | at most 11 | 6.52 (tt) | not run there |
 | Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 15.94 (tt) | not run there |
 | Headroom at code 31, project row (mV) | at least 50 | not run there | 43.5 (ss_1v62_m40_low, missed), 43.5 to 65.7 at the six 1.62 V crossings it runs at |
-| Model against transistors (%) | at most 3 | not built | not built |
-| Logic bench, reset, setup, hold, route | | not built | |
+| Model cutoff against transistors (%) | at most 3 | 1.09 (slow_cold), 0.75 to 1.09 | 1.13 (ss_1v62_85_low), 0.45 to 1.13 |
+| Logic bench, failed checks | 0 | 0 in 62 cases | not run there |
+| Counter outputs unknown after reset | 0 | 0 | not run there |
+| Counter setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | FLOW | not run there |
 
 signoff/integrator.toml, on the drawn cell alone: DRC and LVS pass, and the lone integrator's DC
 gain from a bias made by the bench is 44.83 dB at slow_cold; its planted layout fault (a cross
@@ -94,8 +102,9 @@ code 14, cutoff 79.431 MHz, oscillator 58.452 MHz), so the count's quantisation 
 
 ## Tools and use
 
-The project needs ngspice 45 with vlnggen, Verilator, Python 3 with numpy and pytest, GNU make, Magic,
-KLayout (for the layout picture only) and the sky130A PDK in $PDK_ROOT. Sign-off is the machine's `signoff` command, which the project needs
+The project needs ngspice 45 with vlnggen, Verilator, Icarus Verilog, Python 3 with numpy and pytest,
+GNU make, Magic, KLayout (for the layout picture only), matplotlib (for the plots of `make records`
+and `make thd-sweep` only) and the sky130A PDK in $PDK_ROOT. Sign-off is the machine's `signoff` command, which the project needs
 and does not ship. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
 
@@ -106,6 +115,9 @@ everything that failed stands in signoff/pending.
 | `make signoff` | the whole sign-off run |
 | `make devices` | device data of the integrator, written to doc/devices.rst |
 | `make mismatch` | 100 fixed seeds of the integ bench at slow_cold, summarised into doc/mismatch.rst (about 10 minutes on 8 cores, not in CI) |
+| `make logic` | the counter's self-checking bench and its reset test, in Icarus |
+| `make records` | the model beside the transistors at every corner and crossing, the code-to-cutoff curves and the noise spectrum, written to doc/records.rst with the datasheet's plots (about 5 minutes on 8 cores, not in CI) |
+| `make thd-sweep` | THD against I_B from the model's large-signal form, written to doc/thd_sweep.rst (seconds, not in CI) |
 | `make layout` | draws the integrator with Magic into build/gds/integrator.gds, which every configuration extracts |
 | `make layout-png` | redraws doc/integrator_layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs the Python packages, `make test`, `make layout`, then `signoff run` on every configuration, and prints signoff/pending |
@@ -114,7 +126,8 @@ The test command is `make test`.
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason: the cutoff and
-the headroom at the hot, high-passive and 1.62 V crossings (after three recorded attempts each,
-doc/failures.rst), the model, the counter's logic bench, reset test and flow, the further planted
-faults, the datasheet, and the budgets of the plan that are not met.
+signoff/pending lists every row and part not met or not built, with its reason: the cutoff at the
+four 85 C, high-passive crossings (out of reach with a linear DAC after three recorded attempts,
+doc/failures.rst), the headroom at two 1.62 V crossings, and the budgets of the plan that are not
+met (parasitic share, mode capacitance, oscillator amplitude, excess phase, the limiter's transfer
+and the tuning range).
