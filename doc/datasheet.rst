@@ -521,7 +521,32 @@ simulated.
 Counter
 -------
 
-LOGIC
+The counter is one SystemVerilog module, rtl/cutoff_counter.sv, with two clock domains. A low TE
+clears both at once, the oscillator's domain asynchronously because the oscillator is static while
+TE is low, and each domain leaves reset through two flops of its own clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - Self-checking bench against its own reference model, failed checks
+     - 0 in 62 cases
+     - ``signoff sim signoff/robfilt.toml logic``, Icarus, commit b265f24
+   * - Outputs unknown after TE has been low for one clk_ref period, osc held low
+     - 0
+     - ``signoff sim signoff/robfilt.toml reset``, Icarus, commit b265f24
+   * - Setup and hold slack at the slow and fast corners with a 5% derate, route violations
+     - FLOW
+     - FLOWRUN
+
+The bench's cases are an oscillator static during reset, two TE pulses, TE dropped in the window,
+an oscillator stuck high or low, saturation at 1023 and fixed-seed random oscillator frequencies
+(20 to 120 MHz) and phases against clk_ref. A count may differ from the reference by one edge,
+because an oscillator edge near either end of the window can fall on either side of the
+synchronised window. In the whole filter the counter runs in ngspice through d_cosim with
+Verilator at every corner and crossing of the count bench.
 
 Layout
 ------
