@@ -16,14 +16,7 @@ def sweep(index):
     control = ["op"]
     for code in bench.CODES:
         control += [f"alter vcode{bit} dc={level if code >> bit & 1 else 0}" for bit in range(5)]
-        control += [
-            blocks.BLOCK_SWEEP,
-            "let gain = (i(vmp) - i(vmn)) / 2",
-            "let admittance = 2 / (v(np) - v(nn))",
-            "let vout = v(o1n) - v(o1p)",
-            f"wrdata block{index}_code{code}.txt gain admittance" + (" vout" if index == 3 else ""),
-            "destroy all",
-        ]
+        control += blocks.block_sweep(index, f"block{index}_code{code}")
     bench.run(f"curve{index}", body, "\n".join(control))
 
 

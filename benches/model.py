@@ -102,6 +102,18 @@ def capacitor_and_lead(index):
     return found["p"]
 
 
+def block_sweep(index, stem):
+    """Control lines of one ac sweep of the block, written to STEM.txt."""
+    return [
+        BLOCK_SWEEP,
+        "let gain = (i(vmp) - i(vmn)) / 2",
+        "let admittance = 2 / (v(np) - v(nn))",
+        "let vout = v(o1n) - v(o1p)",
+        f"wrdata {stem}.txt gain admittance" + (" vout" if index == 3 else ""),
+        "destroy all",
+    ]
+
+
 def block_deck(index, code):
     capacitor, lead = capacitor_and_lead(index)
     level = bench.vdd()
@@ -149,12 +161,7 @@ def block_deck(index, code):
         "op",
         "let copy_bias = i(vmp)",
         "print copy_bias",
-        BLOCK_SWEEP,
-        "let gain = (i(vmp) - i(vmn)) / 2",
-        "let admittance = 2 / (v(np) - v(nn))",
-        "let vout = v(o1n) - v(o1p)",
-        f"wrdata block{index}.txt gain admittance" + (" vout" if index == 3 else ""),
-        "destroy all",
+        *block_sweep(index, f"block{index}"),
         f"noise v(mp, mn) iin {NOISE_SWEEP}",
         "setplot noise1",
         f"wrdata noise{index}.txt inoise_spectrum",
