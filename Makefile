@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices mismatch layout layout-png clean
+.PHONY: all cosim sim test signoff devices mismatch layout layout-png flow clean
 
 all: cosim
 
@@ -51,6 +51,10 @@ mismatch: cosim layout
 	$(MISMATCH_RUN) > build/mismatch.log 2>&1; echo "signoff sim exit $$?" >> build/mismatch.log
 	$(PYTHON) -m robfilt.mismatch build/mismatch/spec/integ build/mismatch.log doc/mismatch.rst \
 		"$(MISMATCH_RUN)" "$$(git rev-parse --short HEAD)"
+
+# the counter through the stock OpenROAD flow; output in build/flow
+flow:
+	flow/run.sh
 
 signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
