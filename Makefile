@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices logic mismatch records thd-sweep layout layout-png clean
+.PHONY: all cosim sim test signoff devices logic mismatch records thd-sweep layout layout-png flow clean
 
 all: cosim
 
@@ -69,6 +69,10 @@ records: cosim layout
 # the model's THD against I_B, about 15 seconds on one core
 thd-sweep:
 	$(PYTHON) -m benches.thd_sweep "$$(git rev-parse --short HEAD)"
+
+# the counter through the stock OpenROAD flow; output in build/flow
+flow:
+	flow/run.sh
 
 signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
