@@ -538,8 +538,8 @@ TE is low, and each domain leaves reset through two flops of its own clock.
      - 0
      - ``signoff sim signoff/robfilt.toml reset``, Icarus, commit b265f24
    * - Setup and hold slack at the slow and fast corners with a 5% derate, route violations
-     - FLOW
-     - FLOWRUN
+     - setup 2.906 ns (slow), hold 0.157 ns (fast), 0 violations
+     - ``signoff sim signoff/robfilt.toml flow``, OpenROAD flow on sky130_fd_sc_hd, commit 5863ba3
 
 The bench's cases are an oscillator static during reset, two TE pulses, TE dropped in the window,
 an oscillator stuck high or low, saturation at 1023 and fixed-seed random oscillator frequencies
@@ -547,6 +547,13 @@ an oscillator stuck high or low, saturation at 1023 and fixed-seed random oscill
 because an oscillator edge near either end of the window can fall on either side of the
 synchronised window. In the whole filter the counter runs in ngspice through d_cosim with
 Verilator at every corner and crossing of the count bench.
+
+The counter is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (``make flow``).
+clk_ref is constrained at 10 MHz and osc at 100 MHz, above the fastest oscillator of about 66 MHz
+(code 31 at the fastest crossing). Timing is taken at ss, -40 C, 1.60 V and at ff, -40 C, 1.95 V
+with a 5% derate, each corner in its own OpenSTA session on the routed netlist with the flow's
+extracted parasitics. The frozen count is copied into the clk_ref domain without a handshake, which
+needs the oscillator above about 15 MHz; at code 0 the slowest crossing still gives about 34 MHz.
 
 Layout
 ------

@@ -30,8 +30,8 @@ procedure.
 The circuit figures below come from `signoff run` on the three configurations at commit e64e3c3,
 run one after another from the project's root as CI runs them; the circuit has not changed since.
 The model's figures come from `make records` at commit 01079e5 (doc/records.rst), and the logic
-figures from `signoff sim signoff/robfilt.toml logic` and `reset` at commit b265f24. In every whole-filter run the
-integrator is the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the
+figures from `signoff sim signoff/robfilt.toml logic` and `reset` at commit b265f24 and `flow` at
+commit 5863ba3. In every whole-filter run the integrator is the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the
 bias, steering, replica, PF branch and slicer are their schematics. Mismatch rows use the kit's
 mismatch models with fixed seeds. The locked corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C,
 1.62 V, high R and C) and fast_hot (ff, 85 C, 1.98 V, low R and C). The crossings are the sixteen
@@ -57,7 +57,7 @@ PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high).
 | Model cutoff against transistors (%) | at most 3 | 1.09 (slow_cold), 0.75 to 1.09 | 1.13 (ss_1v62_85_low), 0.45 to 1.13 |
 | Logic bench, failed checks | 0 | 0 in 62 cases | not run there |
 | Counter outputs unknown after reset | 0 | 0 | not run there |
-| Counter setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | FLOW | not run there |
+| Counter setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.906 (slow), 0.157 (fast), 0 | not run there |
 
 signoff/integrator.toml, on the drawn cell alone: DRC and LVS pass, and the lone integrator's DC
 gain from a bias made by the bench is 44.83 dB at slow_cold; its planted layout fault (a cross
@@ -103,7 +103,8 @@ code 14, cutoff 79.431 MHz, oscillator 58.452 MHz), so the count's quantisation 
 ## Tools and use
 
 The project needs ngspice 45 with vlnggen, Verilator, Icarus Verilog, Python 3 with numpy and pytest,
-GNU make, Magic, KLayout (for the layout picture only), matplotlib (for the plots of `make records`
+GNU make, Magic, KLayout, OpenROAD with Yosys and OpenSTA and the OpenROAD flow scripts in
+$FLOW_HOME (for the counter's flow), matplotlib (for the plots of `make records`
 and `make thd-sweep` only) and the sky130A PDK in $PDK_ROOT. Sign-off is the machine's `signoff` command, which the project needs
 and does not ship. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
@@ -116,6 +117,7 @@ everything that failed stands in signoff/pending.
 | `make devices` | device data of the integrator, written to doc/devices.rst |
 | `make mismatch` | 100 fixed seeds of the integ bench at slow_cold, summarised into doc/mismatch.rst (about 10 minutes on 8 cores, not in CI) |
 | `make logic` | the counter's self-checking bench and its reset test, in Icarus |
+| `make flow` | the counter through the stock OpenROAD flow on sky130_fd_sc_hd, into build/flow, with its slack and violations (about a minute) |
 | `make records` | the model beside the transistors at every corner and crossing, the code-to-cutoff curves and the noise spectrum, written to doc/records.rst with the datasheet's plots (about 5 minutes on 8 cores, not in CI) |
 | `make thd-sweep` | THD against I_B from the model's large-signal form, written to doc/thd_sweep.rst (seconds, not in CI) |
 | `make layout` | draws the integrator with Magic into build/gds/integrator.gds, which every configuration extracts |
