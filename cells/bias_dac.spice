@@ -81,8 +81,9 @@ xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xnd2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nmos cascode bias at ib/4
+* xkd sets the copies' drains: at 85 c and code 31 they need about 0.37 v
 xkm vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-xkd vbnc vbnc kx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkd vbnc vbnc kx vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * wide diode in weak inversion sets the copy devices' drains near 0.4 v at the top code
 xkb kx kx vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
@@ -99,12 +100,14 @@ xqm qx iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6
 xqc xs iref qx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 
 * common-mode sinks at ib/8
+* narrow cascodes: their source sits one large vgs below vbnc, so they keep their margin when
+* int3's trim node drops in test mode at -40 c
 xm1m m1x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1c icm1 vbnc m1x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1c icm1 vbnc m1x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2m m2x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2c icm2 vbnc m2x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2c icm2 vbnc m2x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3m m3x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3c icm3 vbnc m3x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3c icm3 vbnc m3x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * test current at ib/16, the whole path gated by te
 * a narrow pmos copy falls in another model bin, so a full-size copy of ib is split over sixteen equal fingers.
