@@ -87,6 +87,14 @@ PORTS = {
 }
 
 
+def drawn_mim(capacitor):
+    """Nominal capacitance of a cap_mim_m3_1 line: 2 fF/um2 with 0.15 um of edge growth, as in integ."""
+    sizes = dict(re.findall(r"\b([wl])=([0-9.]+)", capacitor))
+    if set(sizes) != {"w", "l"}:
+        raise bench.SimulationError(f"no w and l in the capacitor line '{capacitor}'")
+    return 2e-15 * (float(sizes["w"]) + 0.15) * (float(sizes["l"]) + 0.15)
+
+
 def capacitor_and_lead(index):
     """The capacitor and lead device lines of integrator k, as the top cell draws them."""
     text = bench.top_level().read_text()
@@ -241,6 +249,8 @@ def main():
         print(f"int{index}_gain = {fitted.gain:.5g}")
         print(f"int{index}_gm_ms = {fitted.gm * 1e3:.5g}")
         print(f"int{index}_c_i_ff = {fitted.c_i * 1e15:.5g}")
+        mim = drawn_mim(capacitor_and_lead(index)[0])
+        print(f"int{index}_par_share_pct = {100 * (1 - mim / fitted.c_i):.4g}")
         print(f"int{index}_z1_mhz = {fitted.z1 / 2 / np.pi / 1e6:.5g}")
         print(f"int{index}_p1_mhz = {fitted.p1 / 2 / np.pi / 1e6:.5g}")
         print(f"int{index}_noise_pa = {fitted.noise * 1e12:.5g}")

@@ -360,3 +360,24 @@ over the crossings to 0.45 to 1.13% (commit 55ec187, ``make records`` at 01079e5
 0.5 to 1.1% below the transistors at every corner. The closer figure before was two errors
 cancelling, and the remaining offset is not explained. The model also accepts a negative gain now,
 since a node that the cross pair over-cancels is stable inside the leapfrog.
+
+Copy and cascode headroom at the 1.62 V crossings
+-------------------------------------------------
+
+At code 31 the headroom row read 43.5 mV at ss_1v62_m40_low and 49.7 mV at ff_1v62_85_low
+(crossings run at commit e64e3c3). At the cold crossing in test mode the steered copy cascodes of
+INT1 and INT3 drain into the replica's dump, which the four 24 um PMOS diodes held at 0.70 V,
+120 mV below the integrating nodes. At the hot crossing the integrators' copies had 0.370 V
+against a V_DSAT of 0.320 V. Every attempt below was judged with the headroom bench at the
+1.62 V crossings (schematic bias, extracted integrator, working tree before commit 65e3ac0).
+
+1. Dump diodes widened to 60 um and the VBNC diode xkd narrowed from 10 to 8 um. The copies rose to
+   62.9 mV, but the ICM cascode of INT3 fell to 41.5 mV in test mode at the cold crossing, because
+   its drain sits on the trim node, which drops in test mode, while its source follows VBNC up.
+2. VBNC moved by the weak-inversion diode xkb instead (40 to 50 um with xkd 10 to 12 um), to raise
+   it more when hot than when cold. The cold crossing stayed at 43.3 to 44.8 mV. Widening the ICM
+   cascodes to 8 and 12 um made it worse (32.8 and 25.2 mV), since in weak inversion their V_GS
+   falls faster than their V_DSAT.
+3. Dump diodes at 60 um, xkd at 9 um and the ICM cascodes narrowed from 4 to 2 um, so their source
+   sits lower. Every device keeps 57.5 mV or more at the six 1.62 V crossings (kept, commit
+   65e3ac0). At 1.5 um the ICM sinks below them lost their own margin (38.1 mV).
