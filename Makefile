@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices logic mismatch records thd-sweep layout layout-png clean
+.PHONY: all cosim sim test signoff devices logic mismatch records limiter thd-sweep layout layout-png clean
 
 all: cosim
 
@@ -65,6 +65,14 @@ records: cosim layout
 	$(SIGNOFF) sim signoff/crossings.toml model --samples 0 -j 8 --out $(RECORDS)/crossings_model
 	$(SIGNOFF) sim signoff/crossings.toml curve --samples 0 -j 8 --out $(RECORDS)/crossings_curve
 	$(PYTHON) -m robfilt.records $(RECORDS) doc "make records" "$$(git rev-parse --short HEAD)"
+
+# the limiter's dc transfer at the locked corners and the crossings, about 15 minutes on 2 cores
+LIMITER := build/limiter
+limiter: cosim layout
+	rm -rf $(LIMITER)
+	$(SIGNOFF) sim $(CONFIG) limiter --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out $(LIMITER)/corners
+	$(SIGNOFF) sim signoff/crossings.toml limiter --samples 0 -j 2 --out $(LIMITER)/crossings
+	$(PYTHON) -m robfilt.limiter_page $(LIMITER) doc/limiter.rst "make limiter" "$$(git rev-parse --short HEAD)"
 
 # the model's THD against I_B, about 15 seconds on one core
 thd-sweep:
