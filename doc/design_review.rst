@@ -160,8 +160,9 @@ Each row names the run that covers it.
        tail's headroom it reads 0.25 to 0.35 I_B (count, crossings run at commit e64e3c3,
        extracted integrator), over the 0.3 I_B budget and pending.
      - count amplitude_ib and osc_ratio at every corner and crossing, CI runs; the limiter's DC
-       transfer deck tests/cases/pf_branch_tb.sp, which does not run at present (signoff/pending
-       limiter_transfer).
+       transfer (tests/cases/pf_branch_tb.sp through the limiter bench, ``make limiter``,
+       doc/limiter.rst) at every corner and crossing: knees at 0.16 to 0.19 I_B, and the
+       amplitude settles near the describing function's zero, 0.21 to 0.31 I_B.
    * - D4
      - A triode lead at the diode's length tracks the diode's g_m, not the copies', so its
        resistance relative to the copies moves by -19 to +13% over the corners.

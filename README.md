@@ -119,6 +119,7 @@ everything that failed stands in signoff/pending.
 | `make logic` | the counter's self-checking bench and its reset test, in Icarus |
 | `make flow` | the counter through the stock OpenROAD flow on sky130_fd_sc_hd, into build/flow, with its slack and violations (about a minute) |
 | `make records` | the model beside the transistors at every corner and crossing, the code-to-cutoff curves and the noise spectrum, written to doc/records.rst with the datasheet's plots (about 5 minutes on 8 cores, not in CI) |
+| `make limiter` | the PF branch's DC transfer at every corner and crossing, written to doc/limiter.rst (about 15 minutes on 2 cores, not in CI) |
 | `make thd-sweep` | THD against I_B from the model's large-signal form, written to doc/thd_sweep.rst (seconds, not in CI) |
 | `make layout` | draws the integrator with Magic into build/gds/integrator.gds, which every configuration extracts |
 | `make layout-png` | redraws doc/integrator_layout.png from the built GDS |
