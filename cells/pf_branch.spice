@@ -48,8 +48,9 @@ xtailoff tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 
 * crossed mirrors of the excesses: damping from the same diodes, so its lag matches the pair's
 * past the clip the damping keeps rising while the pair is flat, which pins the amplitude
-xcrossp inn xp sx vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcrossn inp xn sx vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* their width sets where it overtakes the pair: 3.35 um gives 0.17 to 0.28 i_b over the crossings
+xcrossp inn xp sx vss sky130_fd_pr__nfet_01v8 w=3.35 l=0.5 ad=0.972 as=0.972 pd=7.28 ps=7.28
+xcrossn inp xn sx vss sky130_fd_pr__nfet_01v8 w=3.35 l=0.5 ad=0.972 as=0.972 pd=7.28 ps=7.28
 xcrosson sx en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads

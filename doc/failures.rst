@@ -381,3 +381,19 @@ against a V_DSAT of 0.320 V. Every attempt below was judged with the headroom be
 3. Dump diodes at 60 um, xkd at 9 um and the ICM cascodes narrowed from 4 to 2 um, so their source
    sits lower. Every device keeps 57.5 mV or more at the six 1.62 V crossings (kept, commit
    65e3ac0). At 1.5 um the ICM sinks below them lost their own margin (38.1 mV).
+
+Oscillator amplitude above the budget
+-------------------------------------
+
+With the PF pair widened for its tail's headroom, the state swing read 0.247 to 0.348 I_B over the
+crossings (``signoff run signoff/crossings.toml`` at commit 65e3ac0), against the 0.15 to 0.3 I_B
+budget. The limiter bench shows why: the knees sit at 0.16 to 0.19 I_B, near the designed sixth,
+but the oscillation runs on past the clip until the crossed damping overtakes the clipped pair,
+near the zero of the limiter's describing function (0.21 to 0.31 I_B, ``make limiter``). The
+crossed damping mirrors were therefore widened, each attempt judged with the count bench at the
+sixteen crossings (``signoff sim signoff/crossings.toml count``, extracted integrator).
+
+1. 3 to 4.5 um: 0.096 to 0.123 I_B where it oscillated, and no oscillation at the eight -40 C
+   crossings, because the crossed damping then outweighs the pair at small signal.
+2. 3 to 3.5 um: 0.133 to 0.251 I_B, count error 0.14 to 1.76%, start 85 to 337 ns; the swing
+   falls below 0.15 I_B at ss_1v98_m40_low.
