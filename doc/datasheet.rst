@@ -102,19 +102,19 @@ With TE low the filter passes the input current to the output as a transimpedanc
 at low frequency, with the 0.5 dB ripple band ending at the cutoff. The cutoff is set by g_m of the
 integrators' copies over their node capacitance, so it follows the bias current, which the code
 sets as I_B = I_u (17 + code) with I_u = 3.15 uA at typical. The cutoff rises at every step of the
-code at every corner and crossing (largest step 3.93%), so the code that gives 80 MHz is unique.
-The typical part trims at code 16, with I_B = 90.1 uA in each integrator branch, and draws
-6.52 mW.
+code at every corner and crossing (largest step 3.94%), so the code that gives 80 MHz is unique.
+The typical part trims at code 16, with I_B = 89.8 uA in each integrator branch, and draws
+6.50 mW.
 
 Results
 -------
 
 The transistor figures come from ``signoff run`` on signoff/robfilt.toml and
-signoff/crossings.toml at commit e64e3c3. The circuit has not changed since that commit. In every
-run the integrator is the drawn cell, extracted from its layout with capacitance only, and the bias,
-steering, replica, PF branch and slicer are their schematics. Every figure is taken at the code that
-the bench's own trim picks at that corner. The model's error comes from ``make records`` at commit
-01079e5 (doc/records.rst), which runs the model bench at every corner and crossing.
+signoff/crossings.toml at commit ac05c79. In every run the integrator is the drawn cell, extracted
+from its layout with capacitance only, and the bias, steering, replica, PF branch and slicer are
+their schematics. Every figure is taken at the code that the bench's own trim picks at that corner.
+The model's error in the same tables comes from the model bench of those runs, and doc/records.rst
+(make records at commit ac05c79) sets the model beside the transistors at every corner and crossing.
 
 At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and C; fast_hot: ff,
 85 C, 1.98 V, low R and C):
@@ -136,92 +136,93 @@ At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and
      -
    * - Cutoff (MHz)
      - 76 to 84
-     - 79.52
-     - 79.57
-     - 79.86
-     - 79.53 to 80.55 at tt
+     - 79.50
+     - 79.49
+     - 80.25
+     - 79.51 to 80.53 at tt
    * - Passband ripple (dB)
      - at most 1.0
      - 0.535
      - 0.500
-     - 0.616
-     - 0.517 to 0.575 at tt
+     - 0.617
+     - 0.518 to 0.576 at tt
    * - Attenuation at 240 MHz (dB)
      - at least 26
-     - 30.80
-     - 30.81
-     - 30.81
+     - 30.82
+     - 30.84
+     - 30.68
      -
    * - THD, 40 uA at 10 MHz, mid code (%)
      - at most 1
      - 0.121
-     - 0.137
-     - 0.151
-     - 0.120 to 0.149 at tt
+     - 0.138
+     - 0.147
+     - 0.120 to 0.150 at tt
    * - Count error (%)
      - at most 4
-     - 0.14
-     - 0.34
-     - 2.16
-     - 0.47 to 1.60 at tt (4 samples)
+     - 0.42
+     - 0.97
+     - 1.58
+     - 0.10 to 1.04 at tt (4 samples)
    * - Oscillator start (ns)
      - at most 800
-     - 105
-     - 146
+     - 113
+     - 197
      - 90
      -
    * - Integrator DC gain (dB)
      - at least 36
      -
-     - 48.62
+     - 48.75
      -
-     - 38.61 to 59.20 at slow_cold
+     - 38.66 to 58.87 at slow_cold
    * - CMFB phase margin (deg)
      - at least 45
-     - 58.9
+     - 58.8
      - 64.3
-     - 60.0
+     - 59.4
      -
    * - Power-up (ns)
      - at most 1000
-     - 702
-     - 916
-     - 529
+     - 704
+     - 917
+     - 530
      -
    * - Rejection of 240 MHz against 10 MHz from power-up (dB)
      - at least 26
-     - 30.79
-     - 30.79
      - 30.80
+     - 30.82
+     - 30.68
      -
    * - Rejection after a test-mode excursion (dB)
      - at least 26
-     - 30.88
+     - 30.89
      -
      -
      -
    * - Power, mid code, oscillator off (mW)
      - at most 11
-     - 6.52
+     - 6.50
      -
      -
      -
    * - Input noise at 10 MHz, .noise estimate (pA/rtHz)
      - at most 20 (stretch)
-     - 15.94
+     - 15.92
      -
      -
      -
    * - Model cutoff against transistors (%)
      - at most 3
+     - 0.79
+     - 1.11
      - 0.78
-     - 1.09
-     - 0.75
      -
+
 
 At the sixteen crossings of ss or ff, 1.62 or 1.98 V, -40 or 85 C and low or high passives
 (named PROCESS_VDD_TEMP_PASSIVES), with the same limits and the project's own headroom row of at
-least 50 mV at code 31:
+least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the least room:
 
 .. list-table::
    :header-rows: 1
@@ -240,218 +241,218 @@ least 50 mV at code 31:
      - Headroom (mV)
      - Model error (%)
    * - ss_1v62_m40_low
-     - 79.03
-     - 0.6329
-     - 31.13
-     - 0.1262
-     - 1.134
-     - 193.3
-     - 46.83
-     - 64.94
-     - 931.8
-     - 31.09
-     - 43.5
-     - 1.09
+     - 81.05
+     - 0.636
+     - 30.48
+     - 0.127
+     - 0.45
+     - 255
+     - 47.26
+     - 64.6
+     - 929
+     - 30.45
+     - 57.5
+     - 1.15
    * - ss_1v62_m40_high
-     - 79.57
-     - 0.5
-     - 30.81
-     - 0.1367
-     - 0.34
-     - 146.1
-     - 48.62
+     - 79.49
+     - 0.500
+     - 30.84
+     - 0.138
+     - 0.97
+     - 197
+     - 48.75
      - 64.3
-     - 916.1
-     - 30.79
+     - 917
+     - 30.82
      - not run
-     - 1.09
+     - 1.11
    * - ss_1v62_85_low
-     - 80.08
-     - 0.6178
-     - 30.69
-     - 0.1573
-     - 2.424
-     - 115
-     - 39.54
-     - 60.07
-     - 606.8
-     - 30.7
+     - 80.14
+     - 0.624
+     - 30.70
+     - 0.154
+     - 1.44
+     - 114
+     - 40.60
+     - 59.3
+     - 615
+     - 30.71
      - 65.7
-     - 1.13
+     - 1.18
    * - ss_1v62_85_high
-     - 70.45
-     - 0.5
-     - 33.85
-     - 0.1695
-     - 0.54
-     - 108.4
-     - 39.11
-     - 61.4
-     - 636.6
-     - 33.85
+     - 70.93
+     - 0.500
+     - 33.70
+     - 0.166
+     - 0.01
+     - 117
+     - 39.76
+     - 60.8
+     - 640
+     - 33.70
      - 65.7
-     - 0.89
+     - 0.99
    * - ss_1v98_m40_low
-     - 79.45
-     - 0.6206
-     - 30.98
-     - 0.125
-     - 0.585
-     - 157.3
-     - 51.09
-     - 65.11
-     - 921.9
-     - 30.94
+     - 79.35
+     - 0.622
+     - 31.02
+     - 0.126
+     - 0.45
+     - 243
+     - 51.23
+     - 65.2
+     - 922
+     - 30.97
      - not run
      - 0.70
    * - ss_1v98_m40_high
-     - 79.84
-     - 0.5
-     - 30.67
-     - 0.1352
-     - 1.063
-     - 128.6
-     - 54.5
-     - 64.29
-     - 896.9
-     - 30.64
+     - 79.76
+     - 0.500
+     - 30.70
+     - 0.136
+     - 1.69
+     - 178
+     - 54.72
+     - 64.3
+     - 898
+     - 30.68
      - not run
-     - 0.55
+     - 0.56
    * - ss_1v98_85_low
-     - 79.95
-     - 0.6404
-     - 30.86
-     - 0.1461
-     - 1.734
-     - 98
-     - 46.09
-     - 58.56
-     - 600.4
-     - 30.86
+     - 80.25
+     - 0.641
+     - 30.76
+     - 0.143
+     - 1.05
+     - 106
+     - 46.98
+     - 58.1
+     - 602
+     - 30.76
      - not run
-     - 0.89
+     - 0.91
    * - ss_1v98_85_high
-     - 72.44
-     - 0.5
-     - 33.29
-     - 0.1575
-     - 0.926
-     - 87.9
-     - 44.69
-     - 60.65
-     - 603.5
-     - 33.29
+     - 72.80
+     - 0.500
+     - 33.16
+     - 0.155
+     - 0.33
+     - 96
+     - 45.65
+     - 60.1
+     - 606
+     - 33.16
      - not run
      - 0.74
    * - ff_1v62_m40_low
-     - 81.04
-     - 0.5945
-     - 30.32
-     - 0.1155
-     - 0.967
-     - 138
-     - 49.54
-     - 65.05
-     - 859.5
-     - 30.28
+     - 80.95
+     - 0.596
+     - 30.36
+     - 0.116
+     - 0.33
+     - 180
+     - 49.66
+     - 65.1
+     - 861
+     - 30.31
      - 64.9
      - 0.80
    * - ff_1v62_m40_high
-     - 79.77
-     - 0.5027
-     - 30.52
-     - 0.1245
-     - 0.61
-     - 120.8
-     - 50.67
+     - 79.71
+     - 0.502
+     - 30.56
+     - 0.125
+     - 1.23
+     - 154
+     - 50.83
      - 64.6
-     - 827.4
-     - 30.5
+     - 829
+     - 30.53
      - not run
-     - 0.69
+     - 0.70
    * - ff_1v62_85_low
-     - 79.89
-     - 0.5921
-     - 30.65
-     - 0.164
-     - 2.723
-     - 98.6
-     - 39.48
-     - 61.38
-     - 537.6
-     - 30.65
-     - 49.7
-     - 1.00
+     - 80.03
+     - 0.598
+     - 30.64
+     - 0.159
+     - 1.83
+     - 98
+     - 40.71
+     - 60.5
+     - 544
+     - 30.64
+     - 58.9
+     - 1.04
    * - ff_1v62_85_high
-     - 71.07
-     - 0.5
-     - 33.46
-     - 0.1764
-     - 0.813
-     - 89
-     - 37.69
-     - 63.4
-     - 546
-     - 33.46
-     - 49.7
-     - 0.81
-   * - ff_1v98_m40_low
-     - 79.61
-     - 0.5972
-     - 30.86
-     - 0.1145
-     - 0.777
-     - 140.1
-     - 54.42
-     - 65.71
-     - 848.7
-     - 30.79
-     - not run
+     - 71.75
+     - 0.500
+     - 33.24
+     - 0.172
      - 0.61
+     - 97
+     - 38.48
+     - 62.7
+     - 548
+     - 33.24
+     - 58.9
+     - 0.87
+   * - ff_1v98_m40_low
+     - 79.52
+     - 0.598
+     - 30.89
+     - 0.115
+     - 0.68
+     - 191
+     - 54.60
+     - 65.8
+     - 850
+     - 30.82
+     - not run
+     - 0.63
    * - ff_1v98_m40_high
-     - 80.63
+     - 80.56
      - 0.509
-     - 30.29
-     - 0.1232
-     - 1.117
-     - 102.8
-     - 57.58
-     - 64.71
-     - 793.5
-     - 30.25
+     - 30.32
+     - 0.124
+     - 1.21
+     - 136
+     - 57.89
+     - 64.7
+     - 795
+     - 30.28
      - not run
      - 0.45
    * - ff_1v98_85_low
-     - 79.86
-     - 0.6156
-     - 30.81
-     - 0.151
-     - 2.157
+     - 80.25
+     - 0.617
+     - 30.68
+     - 0.147
+     - 1.58
      - 90
-     - 44.96
-     - 59.98
-     - 528.6
-     - 30.8
+     - 45.99
+     - 59.4
+     - 530
+     - 30.68
      - not run
-     - 0.75
+     - 0.78
    * - ff_1v98_85_high
-     - 73.46
-     - 0.5
-     - 32.81
-     - 0.1625
-     - 1.147
-     - 76.6
-     - 41.98
-     - 62.78
-     - 516.5
-     - 32.81
+     - 74.12
+     - 0.500
+     - 32.61
+     - 0.159
+     - 0.31
+     - 84
+     - 43.02
+     - 62.1
+     - 518
+     - 32.61
      - not run
-     - 0.58
+     - 0.71
 
 The cutoff misses its row at the four crossings at 85 C with high passives, where code 31 reaches
-only 70.45 to 73.46 MHz. The headroom misses by 6.5 mV at ss_1v62_m40_low and by 0.3 mV at
-ff_1v62_85_low. Both stand open in signoff/pending, and doc/failures.rst records the attempts
-and the analysis.
+only 70.93 to 74.12 MHz. That row stands open in signoff/pending as out of reach with a linear DAC,
+and doc/failures.rst and doc/attempts record the three attempts and the analysis. Every other row
+is met at every crossing.
 
 The counter's logic figures and the flow's slack and violations are given in the section on the
 counter below.
@@ -461,10 +462,10 @@ Code to cutoff
 
 .. image:: code_curve.png
 
-The model's cutoff at every code rises from 55.6 MHz at code 0 to 93.3 MHz at code 31 at tt, from
-56.5 to 103.0 MHz at slow_cold and from 55.5 to 83.4 MHz at fast_hot. Over the crossings the model
-and the whole filter's ac sweep agree within 1.7% at every code. doc/records.rst gives the curve at
-every corner and crossing, from ``make records``.
+The model's cutoff at every code rises from 55.5 MHz at code 0 to 93.4 MHz at code 31 at tt, from
+56.5 to 102.9 MHz at slow_cold and from 55.5 to 84.0 MHz at fast_hot. Over the corners and
+crossings the model and the whole filter's ac sweep agree within 1.7% at every code. doc/records.rst
+gives the curve at every corner and crossing, from ``make records`` at commit ac05c79.
 
 .. image:: response.png
 

@@ -157,12 +157,13 @@ Each row names the run that covers it.
        a pair on those diodes splits a fixed tail, so a side takes the whole tail once the other
        diode is off. The swing read 0.186 to 0.252 of the output copy's current at every
        crossing on the oscillator branch (count, schematic); with the PF pair widened for the
-       tail's headroom it reads 0.25 to 0.35 I_B (count, crossings run at commit e64e3c3,
-       extracted integrator), over the 0.3 I_B budget and pending.
+       tail's headroom it read 0.25 to 0.35 I_B, over the budget. The crossed damping mirrors
+       were widened from 3 to 3.35 um, and the swing reads 0.168 to 0.275 I_B (count,
+       crossings run at commit ac05c79, extracted integrator).
      - count amplitude_ib and osc_ratio at every corner and crossing, CI runs; the limiter's DC
        transfer (tests/cases/pf_branch_tb.sp through the limiter bench, ``make limiter``,
-       doc/limiter.rst) at every corner and crossing: knees at 0.16 to 0.19 I_B, and the
-       amplitude settles near the describing function's zero, 0.21 to 0.31 I_B.
+       doc/limiter.rst, commit ac05c79) at every corner and crossing: knees at 0.16 to 0.19 I_B,
+       and the describing function's zero at 0.15 to 0.25 I_B, near where the swing settles.
    * - D4
      - A triode lead at the diode's length tracks the diode's g_m, not the copies', so its
        resistance relative to the copies moves by -19 to +13% over the corners.
@@ -171,8 +172,8 @@ Each row names the run that covers it.
        integ deck, schematic, not kept) gave 1.15, 0.58 and 0.42 degrees of excess-phase spread
        over the crossings, so the leads are at l = 2 um (see the failures page). The integ bench
        at the trimmed code then read -0.257 to +0.239 degrees over the crossings on the
-       oscillator branch (schematic). With the integrator extracted it reads -0.04 to +0.47
-       degrees (crossings run at commit e64e3c3), over the +-0.27 degree budget and pending.
+       oscillator branch (schematic). With the integrator extracted it reads -0.04 to +0.46
+       degrees (crossings run at commit ac05c79), over the +-0.27 degree budget and pending.
      - integ excess_phase_deg and ac ripple_db at every corner and crossing, CI runs.
    * - D5
      - Headroom at the top code: the copies share the node's gate voltage, so at 85 C and code
@@ -184,7 +185,9 @@ Each row names the run that covers it.
        both keep 50 mV.
      - headroom bench at code 31 at ss and ff, 1.62 V, 85 C, both passives, and at ss and ff,
        1.62 V, -40 C, low passives, a row of signoff/crossings.toml. The PF branch's reference
-       mirror was redrawn for it; the row reads 43.5 mV at ss_1v62_m40_low and stays pending.
+       mirror was redrawn for it, the replica's dump diodes were widened, VBNC raised a little
+       and the ICM cascodes narrowed; the row reads 57.5 to 65.7 mV (crossings run at commit
+       ac05c79).
    * - D6
      - The planned rise of I_u with temperature was overstated (19.7% with the resistor's
        temperature coefficient, not 25%).
@@ -196,24 +199,24 @@ Each row names the run that covers it.
        (code 20) and collapsed to 35.5 MHz at code 27; at ff, 1.98 V, 85 C, high passives code 31
        reached only 71.5 MHz. The PMOS source and cascode had about 0.39 V each at code 27.
      - serious
-     - PMOS sources and cascodes widened, N0 = 17, VBX for the cross cascodes; headroom bench and row at code 31. The curve now rises at every step at every crossing (steps of at most 3.93%), but the four 85 C high-passive crossings reach only 70.45 to 73.46 MHz at code 31 (ac, crossings run at commit e64e3c3, extracted integrator), listed in signoff/pending as out of reach with a linear DAC.
+     - PMOS sources and cascodes widened, N0 = 17, VBX for the cross cascodes; headroom bench and row at code 31. The curve now rises at every step at every crossing (steps of at most 3.93%), but the four 85 C high-passive crossings reach only 70.93 to 74.12 MHz at code 31 (ac, crossings run at commit ac05c79, extracted integrator), listed in signoff/pending as out of reach with a linear DAC.
      - ac (code, step_pct, code0_ratio, code31_ratio) and headroom at every crossing of
        signoff/crossings.toml, in CI.
    * - X2
      - Test mode at 85 C and 1.62 V: no oscillation, so the count read nothing.
      - serious
-     - The current-domain limiter in pf_branch; every crossing now oscillates, start 77 to 193 ns (count, crossings run at commit e64e3c3, extracted integrator).
+     - The current-domain limiter in pf_branch; every crossing now oscillates, start 85 to 255 ns (count, crossings run at commit ac05c79, extracted integrator).
      - count (osc_start_ns, growth) at every crossing, in CI.
    * - X3
      - Count against cutoff: 10.6 to 13.8% at cold low-passive and hot high-passive crossings,
        osc_ratio 0.639 to 0.820 against 0.7177 behind K, with a swing near 0.8 I_B at code 1.
      - serious
-     - Limiter with zero-current clips at a fixed fraction of the copies' current, MOS leads under the MIMs, K = 0.42466 MHz per count from the typical run's f_c and f_osc. Count error 0.34 to 2.72% at every crossing and 0.14 to 2.16% at the locked corners (count, runs at commit e64e3c3, extracted integrator).
+     - Limiter with zero-current clips at a fixed fraction of the copies' current, MOS leads under the MIMs, K = 0.42466 MHz per count from the typical run's f_c and f_osc. Count error 0.01 to 1.83% at every crossing and 0.42 to 1.58% at the locked corners (count, runs at commit ac05c79, extracted integrator).
      - count (count_err_pct, osc_ratio, swing in units of I_B) at every crossing, in CI.
    * - X4
      - Ripple at cold crossings with low passives: 1.021 and 1.024 dB at ss, -40 C.
      - moderate
-     - Triode nfet leads on the capacitors' ground side, gate on VBN. Ripple 0.50 to 0.640 dB at every crossing (ac, crossings run at commit e64e3c3, extracted integrator); the excess phase misses its +-0.27 degree budget at the low-passive crossings (pending).
+     - Triode nfet leads on the capacitors' ground side, gate on VBN. Ripple 0.50 to 0.641 dB at every crossing (ac, crossings run at commit ac05c79, extracted integrator); the excess phase misses its +-0.27 degree budget at the low-passive crossings (pending).
      - ac ripple_db and integ excess_phase_deg at every crossing, in CI.
    * - X5
      - integ measured every corner at code 13 while the trim picks codes 1 to 31.

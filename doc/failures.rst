@@ -397,3 +397,5 @@ sixteen crossings (``signoff sim signoff/crossings.toml count``, extracted integ
    crossings, because the crossed damping then outweighs the pair at small signal.
 2. 3 to 3.5 um: 0.133 to 0.251 I_B, count error 0.14 to 1.76%, start 85 to 337 ns; the swing
    falls below 0.15 I_B at ss_1v98_m40_low.
+3. 3 to 3.35 um (kept, commit ac05c79): 0.168 to 0.275 I_B, count error 0.01 to 1.83%, start 85 to
+   255 ns at the sixteen crossings.

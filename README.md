@@ -27,11 +27,9 @@ doc/datasheet.rst is the filter's reference manual: pins, operating conditions, 
 corner and crossing, the code-to-cutoff curve, the count-to-cutoff ratio and the tester's trim
 procedure.
 
-The circuit figures below come from `signoff run` on the three configurations at commit e64e3c3,
-run one after another from the project's root as CI runs them; the circuit has not changed since.
-The model's figures come from `make records` at commit 01079e5 (doc/records.rst), and the logic
-figures from `signoff sim signoff/robfilt.toml logic` and `reset` at commit b265f24 and `flow` at
-commit 5863ba3. In every whole-filter run the integrator is the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the
+The figures below come from `signoff run` on signoff/robfilt.toml and signoff/crossings.toml at
+commit ac05c79, the last commit that changed a circuit, including the model, logic and flow rows.
+In every whole-filter run the integrator is the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the
 bias, steering, replica, PF branch and slicer are their schematics. Mismatch rows use the kit's
 mismatch models with fixed seeds. The locked corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C,
 1.62 V, high R and C) and fast_hot (ff, 85 C, 1.98 V, low R and C). The crossings are the sixteen
@@ -40,31 +38,34 @@ PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high).
 
 | Figure | Limit | Locked corners: worst (where), range | Crossings: worst (where), range |
 |---|---|---|---|
-| Cutoff after trim (MHz) | 76 to 84 | 79.52 (tt), 79.52 to 79.86; 8 samples at tt 79.53 to 80.55 | 70.45 (ss_1v62_85_high, missed), 70.45 to 81.04 |
-| Passband ripple (dB) | at most 1.0 | 0.616 (fast_hot), 0.50 to 0.616; samples 0.517 to 0.575 | 0.640 (ss_1v98_85_low), 0.50 to 0.640 |
-| Attenuation at 240 MHz (dB) | at least 26 | 30.80 (tt), 30.80 to 30.81 | 30.29 (ff_1v98_m40_high), 30.29 to 33.85 |
-| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.151 (fast_hot), 0.121 to 0.151; samples 0.120 to 0.149 | 0.176 (ff_1v62_85_high), 0.114 to 0.176 |
-| Count error (%) | at most 4 | 2.16 (fast_hot), 0.14 to 2.16; samples 0.47 to 1.60 | 2.72 (ff_1v62_85_low), 0.34 to 2.72 |
-| Oscillator start (ns) | at most 800 | 146 (slow_cold), 90 to 146 | 193 (ss_1v62_m40_low), 77 to 193 |
-| Integrator DC gain at the trimmed code (dB) | at least 36 | 48.62 (slow_cold); 8 samples 38.61 to 59.20 | 37.69 (ff_1v62_85_high), 37.69 to 57.58 |
-| CMFB phase margin, whole filter (deg) | at least 45 | 58.9 (tt), 58.9 to 64.3 | 58.6 (ss_1v98_85_low), 58.6 to 65.7 |
-| Power-up (ns) | at most 1000 | 916 (slow_cold), 529 to 916 | 932 (ss_1v62_m40_low), 517 to 932 |
-| Rejection from power-up (dB) | at least 26 | 30.79 (slow_cold), 30.79 to 30.80 | 30.25 (ff_1v98_m40_high), 30.25 to 33.85 |
-| Rejection after a test-mode excursion (dB) | at least 26 | 30.88 (tt) | not run there |
-| Power, mid code, oscillator off (mW) | at most 11 | 6.52 (tt) | not run there |
-| Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 15.94 (tt) | not run there |
-| Headroom at code 31, project row (mV) | at least 50 | not run there | 43.5 (ss_1v62_m40_low, missed), 43.5 to 65.7 at the six 1.62 V crossings it runs at |
-| Model cutoff against transistors (%) | at most 3 | 1.09 (slow_cold), 0.75 to 1.09 | 1.13 (ss_1v62_85_low), 0.45 to 1.13 |
+| Cutoff after trim (MHz) | 76 to 84 | 79.49 (slow_cold), 79.49 to 80.26; 8 samples at tt 79.51 to 80.53 | 70.93 (ss_1v62_85_high, missed, out of reach), 70.93 to 81.05 |
+| Passband ripple (dB) | at most 1.0 | 0.617 (fast_hot), 0.50 to 0.617; samples 0.518 to 0.576 | 0.641 (ss_1v98_85_low), 0.50 to 0.641 |
+| Attenuation at 240 MHz (dB) | at least 26 | 30.68 (fast_hot), 30.68 to 30.84 | 30.32 (ff_1v98_m40_high), 30.32 to 33.71 |
+| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.148 (fast_hot), 0.121 to 0.148; samples 0.120 to 0.150 | 0.172 (ff_1v62_85_high), 0.115 to 0.172 |
+| Count error (%) | at most 4 | 1.58 (fast_hot), 0.42 to 1.58; samples 0.10 to 1.04 | 1.83 (ff_1v62_85_low), 0.01 to 1.83 |
+| Oscillator start (ns) | at most 800 | 197 (slow_cold), 90 to 197 | 255 (ss_1v62_m40_low), 85 to 255 |
+| Integrator DC gain at the trimmed code (dB) | at least 36 | 48.75 (slow_cold); 8 samples 38.66 to 58.87 | 38.48 (ff_1v62_85_high), 38.48 to 57.89 |
+| CMFB phase margin, whole filter (deg) | at least 45 | 58.8 (tt), 58.8 to 64.3 | 58.1 (ss_1v98_85_low), 58.1 to 65.8 |
+| Power-up (ns) | at most 1000 | 917 (slow_cold), 530 to 917 | 929 (ss_1v62_m40_low), 518 to 929 |
+| Rejection from power-up (dB) | at least 26 | 30.68 (fast_hot), 30.68 to 30.82 | 30.28 (ff_1v98_m40_high), 30.28 to 33.70 |
+| Rejection after a test-mode excursion (dB) | at least 26 | 30.89 (tt) | not run there |
+| Power, mid code, oscillator off (mW) | at most 11 | 6.50 (tt) | not run there |
+| Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 15.92 (tt) | not run there |
+| Headroom at code 31, project row (mV) | at least 50 | not run there | 57.5 (ss_1v62_m40_low), 57.5 to 65.7 at the six 1.62 V crossings it runs at |
+| Model cutoff against transistors (%) | at most 3 | 1.11 (slow_cold), 0.78 to 1.11 | 1.18 (ss_1v62_85_low), 0.45 to 1.18 |
 | Logic bench, failed checks | 0 | 0 in 62 cases | not run there |
 | Counter outputs unknown after reset | 0 | 0 | not run there |
 | Counter setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.906 (slow), 0.157 (fast), 0 | not run there |
 
 signoff/integrator.toml, on the drawn cell alone: DRC and LVS pass, and the lone integrator's DC
-gain from a bias made by the bench is 44.83 dB at slow_cold; its planted layout fault (a cross
-device's gate strapped to its own side) fails LVS. signoff/robfilt.toml's planted circuit fault
-is caught. The 100-sample run of the integrator's gain under mismatch at slow_cold (`make mismatch`
+gain from a bias made by the bench is 44.83 dB at slow_cold (run at commit ac05c79); its planted layout fault (a cross
+device's gate strapped to its own side) fails LVS. signoff/robfilt.toml's three planted faults
+are caught: a cross device on its own side (integrator gain), INT2's capacitors drawn at INT1's
+size (cutoff, a figure of the model) and a synchronous osc-domain clear in the counter (logic
+bench). The 100-sample run of the integrator's gain under mismatch at slow_cold (`make mismatch`
 at commit 96740fa, extracted integrator) has no sample below 36 dB, worst 38.6 dB; doc/mismatch.rst
-gives it with the command that made it.
+gives it with the command that made it. It was not run again after the bias changes of commits
+65e3ac0 and ac05c79, whose 8 samples at slow_cold read 38.66 to 58.87 dB.
 
 The CMFB margin is the lowest of the lone integrator and of every characteristic locus of the
 whole filter's three loops, opened together in normal and in test mode.
