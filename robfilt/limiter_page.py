@@ -10,6 +10,8 @@ import re
 import sys
 from pathlib import Path
 
+from .records import rst_table
+
 LOCKED = ("tt", "slow_cold", "fast_hot")
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+|nan|inf)$")
 NAMES = ("code", "rest_ua", "g0", "knee_neg", "knee_pos", "peak_neg", "peak_pos", "balance_neg", "balance_pos",
@@ -36,14 +38,6 @@ def runs(folder):
         values["code"] = int(values["code"])
         found[corner] = values
     return found
-
-
-def rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append("   * - " + str(row[0]))
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
 
 
 def corner_table(found):
