@@ -399,3 +399,134 @@ sixteen crossings (``signoff sim signoff/crossings.toml count``, extracted integ
    falls below 0.15 I_B at ss_1v98_m40_low.
 3. 3 to 3.35 um (kept, commit ac05c79): 0.168 to 0.275 I_B, count error 0.01 to 1.83%, start 85 to
    255 ns at the sixteen crossings.
+
+Parasitic share of INT2's node
+------------------------------
+
+INT2 carries the same integrator as INT1 and INT3 on a smaller capacitor, so its node has the
+largest parasitic share. The model bench read 60.2% at tt with the schematic integrator
+(``signoff sim signoff/robfilt.toml model --corner tt --schematic`` at commit c5c94e7) and 62.3%
+extracted, against the 50% budget. A scratch deck built from the model bench's own INT2 block
+(schematic, tt, code 15, not kept) put a 0 V probe in every pin on the node and read each
+element's share of C_i at 10 MHz. Of the 760 fF of parasitic per side, the three output copies
+carry 167 fF, the cross pair's gates 149 fF, the cross cascode 120 fF, the PMOS cascode 115 fF,
+the diodes 98 fF, the steering of INT1's copy 58 fF, the sense copy 23 fF, the wire load 20 fF and
+INT3's landing copy 11 fF. Only 11 fF of the cross cascode's share is its drain junction. The rest
+is the cross current delayed by the cascode's gate capacitance at the cross drain, which the node
+reads as capacitance. The PMOS cascode's share is its drain junction (87 fF) and its source node
+seen through g_ds / g_m.
+
+Every attempt re-derived the capacitors from C_i = g_m X_i / w_c, so that tt trims at code 14 or
+15 near 80 MHz, and widened the leads so that their zero follows the copies' pole as before
+(R C_mim^2 / C_node). Each was judged with the model bench at tt, and the ones that met the share
+also with integ at slow_cold, ac at tt and headroom at the 1.62 V crossings. All figures are from
+the schematic integrator, and the baseline is the same command on commit c5c94e7.
+
+1. Output copies at l = 0.5 um. At the same W/L (4.5 um) they carried 20% less current and tt
+   trimmed at code 23. At 6 um, their old current, INT2 read 45.4%, but the copies' g_m rose 14%
+   against the diode's and the whole-filter CMFB margin fell from 61.1 to 40.1 degrees at tt
+   (integ, normal mode). The landing copies then cancel nearly all of the common-mode
+   conductance of the (1, -2, 1) mode. At 5.15 um, which gives the old g_m, INT2 read 51.4%
+   (INT1 37.5%, INT3 37.7%) with the margin at 64.4 degrees. The copies' pole moved from 3.4 to
+   7.1 GHz, so the leads at l = 2 um had to be 2.6 times wider. The PF branch's half copies,
+   shortened with the copies, carry less current, and its reference cascode fell to 45.6 mV at
+   the 85 C, ff, 1.62 V crossings (headroom).
+2. Diodes, cross pair, sense copies and the bias's node replica, common-mode sinks and VBX sink
+   at l = 1 um with the same W/L, the copies narrowed to 8.1 um for the old ratio of diode to
+   copy g_m, and the cross pair 4.5% wider than the diode for the old residual. INT2 read 41.7%
+   (INT1 31.3%, INT3 32.8%). The pair's area is a quarter, so the spread of the cancellation
+   doubled. integ at slow_cold read 42.85 dB nominal and 35.54 to 65.33 dB over its eight samples
+   (baseline 40.88 to 66.59 dB), and headroom read 42.4 mV on the PF half copies' cascodes at
+   ss_1v62_m40_low.
+3. The copies of the first attempt at 5.15 um, the PMOS cascodes at l = 0.5 um (256 um, the same
+   W/L, with their two replicas in the bias), the cross cascodes at l = 0.35 um (33.6 um), the
+   cross pair 4.3% wider than the diode to recentre the residual, the PF mirror's fingers
+   narrowed from 2.8 to 2.63 um for the lower copy current, capacitors of 24.55 um (INT1, INT3)
+   and 18.13 um (INT2), and leads at l = 1 um (608 and 264 um). INT2 reads 46.7% at tt (INT1
+   34.4%, INT3 34.6%), with the model 1.28% below the transistors (baseline 0.89%). integ at
+   slow_cold reads 50.02 dB nominal and 42.18 to 67.86 dB over the samples, with the CMFB margin
+   at 74.7 degrees. ac at tt trims at code 14 to 79.36 MHz with 0.500 dB of ripple, and headroom
+   keeps 60.9 mV (baseline 58.1 mV). Over the crossings (ac and integ, schematic) the worst hot,
+   high-passive cutoff rises from 72.87 to 74.47 MHz, the excess phase spread narrows from -0.24
+   to +0.24 degrees to -0.10 to +0.20 degrees, and the worst gain at the hot top code falls from
+   38.30 to 37.57 dB. The copies work at a lower overdrive, so the largest code step grows from
+   4.04 to 5.32% at the cold crossings.
+
+With the leads of the third attempt at l = 2 um (1056 and 460 um), VBN carried 3.3 times the old
+gate area. tran at slow_cold still read a power-up of 931.7 ns, because it compares every node
+with its own value at 0.95 us, but the error nodes then sat 0.32 V above their operating point
+and took until 1.47 us to settle. At l = 1 um the lead has about the old gate area and tran reads
+897.6 ns with the error nodes settled.
+
+The third attempt is a schematic result. The drawn integrator has not been redrawn for its
+copies, cross fingers and cascodes, the extracted cell adds about two points to INT2's share, and
+the count's K would have to be taken again from its typical run (count error 1.94 to 2.29% at the
+locked corners with the old K). The share stays pending until the cell is redrawn and the
+crossings are run on the extracted integrator. The patch of the third attempt is kept
+beside the cutoff attempts' records as parasitic_share_3.patch, so that it can be drawn and run
+whole.
+
+Excess phase against the MIM corner
+-----------------------------------
+
+The lead's phase scales as R C_mim^2 / C_node. R tracks 1/g_m, and g_m is trimmed to the node
+capacitance, so the lead follows the square of the MIM's share of the node. The drawn integrator
+puts about 790 fF of gates and wiring on INT3's node beside 918 to 1169 fF of MIM. That share
+therefore runs from 0.54 at low passives to 0.60 at high passives. The uncompensated excess phase
+also falls at the higher codes that the high passives trim to. Both terms move the same way. At
+commit ac05c79, integ read -0.038 degrees (ff_1v62_m40_high) to +0.459 degrees (ss_1v98_85_low)
+with the extracted integrator. With the schematic it read -0.236 to +0.236 degrees
+(``signoff sim signoff/crossings.toml integ``, sixteen crossings, run both ways). The first
+attempt, leads 18% narrower, is described under "Lead retune after extraction".
+
+Attempt 2 lightened the copy cascode sources. It ran on the schematic only, because the drawn
+cell still joins each copy to its cascode in metal. Each copy now shares one uncontacted diffusion
+with its cascode. The copy drain is 0.945 um2 and 9.21 um instead of 2.61 um2 and 18.58 um, and
+the cascode source is 0.84 um2 and 8.21 um instead of 2.32 um2 and 16.58 um. At four crossings
+this took only 0.05 to 0.10 degrees off the uncompensated excess phase. The leads were widened to
+365 um (INT1, INT3) and 124 um (INT2) to re-centre it. integ then read -0.208 to +0.208 degrees,
+against -0.236 to +0.236 degrees, with every trimmed code and gain unchanged. It read -0.150 to
++0.185 degrees at the locked corners, against -0.150 to +0.174 degrees. No ac cutoff moved by
+more than 0.21 MHz and no ripple by more than 0.013 dB. The hot, high-passive crossings read
+72.93 to 76.34 MHz at code 31, against 72.87 to 76.16 MHz (every run on the schematic). Two
+stronger cuts were tried at four crossings and dropped. Cascodes at l = 0.15 um took 0.16 degrees
+off but cost 1 to 3 dB of integrator gain. Cascodes at w = 5 um gave 34.16 dB at ff_1v62_85_high,
+below the 36 dB row. The junctions at the cascode source are therefore a small part of what
+remains.
+
+Attempt 3 split each integrating capacitor in two. One part stays a MIM with its triode lead. The
+other is an nfet_01v8_lvt gate on the node, whose channel goes to VSS through a triode lead of
+its own with its gate on VBN. The gate capacitance does not follow the MIM corner, so its share
+of the node, and with it its lead, falls where the MIM's lead rises.
+
+======================  =============================  =============================
+Device                  INT1 and INT3                  INT2
+======================  =============================  =============================
+MIM                     19.85 x 19.85 um (was 22.65)   13.75 x 13.75 um (was 15.7)
+MIM lead                w = 670 um, l = 2 (was 340)    w = 380 um, l = 2 (was 115)
+Gate share              w = 16 um, l = 2, nf = 2       w = 8 um, l = 2, nf = 2
+Gate share lead         w = 18 um, l = 2, nf = 2       w = 5.4 um, l = 2
+======================  =============================  =============================
+
+With the extracted integrator, integ read -0.082 degrees (ff_1v62_m40_high) to +0.046 degrees
+(ss_1v98_85_low) over the sixteen crossings and -0.064 (tt) to +0.018 degrees (fast_hot) at the
+locked corners, against +0.038 to +0.426 degrees. INT2's own phase is not measured by integ. In
+ac the worst ripple fell from 0.641 to 0.507 dB, and the four hot, high-passive crossings rose
+from 70.93 to 74.12 MHz to 71.71 to 74.92 MHz at code 31. The excess phase at low passives had
+been raising the ripple-band edge, so the hot, low-passive crossings now trim 2 to 5 codes
+higher. ss_1v62_85_low and ff_1v62_85_low reach code 31 at 78.34 and 79.27 MHz, with no code
+left above them. The lowest attenuation at 240 MHz fell from 30.32 to 29.51 dB. The leads put
+about 59 pF of gate on VBN instead of 26 pF. Power-up in tran moved from 928.9 to 936.1 ns at
+ss_1v62_m40_low and from 548.0 to 724.1 ns at ff_1v62_85_high. The common mode of the filter then took
+403 ns instead of 28 ns to settle at ss_1v62_m40_low (tran's cm_settle_ns, no row). THD at those two crossings was
+unchanged. At four crossings osc_ratio moved from 0.724 to 0.746 to 0.740 to 0.747, and the
+count error moved from 0.01 to 1.83% to 0.67 to 1.46%. Every figure here is from
+``signoff sim signoff/crossings.toml`` (integ and ac at sixteen crossings, tran and thd at two,
+count at four) or ``signoff sim signoff/robfilt.toml integ --samples 0``, with the extracted
+integrator.
+
+Attempt 3 meets the budget, but it was not kept. The model bench reads only the MIM and its lead
+from the top cell. The fault patch for INT2's capacitor no longer applies. K would need to be set
+again from the typical count run. The gate shares are nonlinear and follow the FET corner, and
+their spread under mismatch was not run. The excess phase stays pending. The patch of the third attempt is kept with the
+attempts' records as excess_phase_3.patch.
