@@ -67,7 +67,11 @@ Each row names the run that covers it.
      - Test-mode entry: muting a copy at its gate takes its capacitance off C3.
      - serious
      - Drain steering through transmission gates, with a steered replica copy on each muted
-       path, so a node keeps one on and one off gate in both modes.
+       path, so a node keeps one on and one off gate in both modes. The replica's own drain
+       still lands on INT3's node through the test-path gate, and the damping copy's delay
+       leaves with it, so INT3's node gains 2.30 to 3.15% in test mode (count, crossings run at
+       commit ac05c79, extracted integrator) against the 0.3% budget (pending after three
+       attempts, the third met in a scratch copy and not kept, see the design failures).
      - count prints the INT3 node capacitance with te low and high.
    * - R7
      - Counter: a reset through osc-clocked synchronisers never arrives while osc is static.
@@ -98,8 +102,11 @@ Each row names the run that covers it.
    * - R10
      - Parasitic share: at the plan's sizes the unit gates put 74% of C2 on the node.
      - moderate
-     - The copies are l = 1 um, so the long diode and cross pair carry most of the node's
-       capacitance. C_i is set from the measured node capacitance.
+     - The copies are l = 1 um and C_i is set from the measured node capacitance. A split of
+       INT2's node at tt (schematic, see the design failures) puts 402 of its 760 fF of parasitic
+       on the copies and the two cascode drains and 246 fF on the diode and cross pair. INT2
+       reads 62.3% (make records at commit ac05c79, extracted integrator), over the 50% budget
+       (pending after three attempts, the third met on the schematic only).
      - integ prints c_node_ff, c_parasitic_ff and par_share_pct; ac cutoff at every corner.
    * - R11
      - Input source with a DC path draws tens of uA from INT1's node and adds to its
@@ -227,7 +234,7 @@ Each row names the run that covers it.
    * - X6
      - The start kick loaded INT3's P side alone.
      - minor
-     - A twin 25 fF MIM from the inverted enable to INT3's N side.
+     - A twin kick MIM (2.3 x 2.3 um, about 11 fF) from the inverted enable to INT3's N side.
      - count at every corner and crossing; c_int3_change_pct.
    * - X7
      - DC gain under mismatch: the 100-sample run was never made.

@@ -530,3 +530,89 @@ from the top cell. The fault patch for INT2's capacitor no longer applies. K wou
 again from the typical count run. The gate shares are nonlinear and follow the FET corner, and
 their spread under mismatch was not run. The excess phase stays pending. The patch of the third attempt is kept with the
 attempts' records as excess_phase_3.patch.
+
+INT3's node capacitance between the modes
+-----------------------------------------
+
+The count bench reads INT3's node capacitance at 1 GHz from its differential admittance with te
+low and high. At commit ac05c79 it rose 2.30 to 3.15% with te high over the sixteen crossings
+(``signoff sim signoff/crossings.toml count``, extracted integrator), against the 0.3% budget. A
+scratch bench (``signoff sim signoff/crossings.toml`` with a bench of its own, extracted
+integrator, not kept) put a zero-volt source between each instance and n3p or n3n and split the change. Every element below is in fF per side over the sixteen
+crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Normal mode
+     - Test mode
+     - Change
+   * - Damping steering gates (xsb1, xsb2)
+     - -11.8 to +13.5
+     - 8.8 to 9.7
+     - -4.6 to +21.4
+   * - Replica steering gates (xsb3, xsb4)
+     - 8.8 to 9.7
+     - 32.0 to 51.6
+     - 22.4 to 42.7
+   * - PF branch
+     - 61.6 to 64.7
+     - 63.9 to 73.9
+     - 1.6 to 9.8
+   * - Slicer, kick capacitors, INT3's own devices, INT2's landing
+     - unchanged
+     - unchanged
+     - under 1
+
+The damping copy's current at its cascode drain lags by 36 to 52 ps, which is -22.6 to -28.9 fF
+on the node. It then crosses the normal-path gate, whose drop hides part of o33p's capacitance,
+so the damping gates read most negative at 1.62 V on ss. The replica's node (its cascode drain,
+both gates' junctions and the wire loads, about 40 fF) lands through the test-path gate in test
+mode, and the same resistance hides part of it at 1.62 V. The two gate terms therefore move
+against each other and sum to 33 to 44 fF. The PF branch adds the rest, most at 85 C. The sum is
+38 to 52 fF, nearly the same in fF at both passive corners, so the low-passive crossings, with
+the smaller node, read the highest change.
+
+The lost term cannot be cancelled by another conductance, since any delayed conductance that
+cancels the damping copy's real part adds to its imaginary part. Each attempt below therefore
+switches a stand-in capacitance onto the node in normal mode. It is an nfet whose gate is on n3p
+or n3n and whose source and drain are on tei, so the channel is inverted while te is low and
+empty in test mode, and the currents of the two sides cancel on tei. Each attempt was sized with
+the scratch bench at the sixteen crossings (extracted integrator).
+
+1. lvt nfet, w = 7 um, l = 1.1 um: -0.366 to +0.373% (scratch bench). At w = 6 um it switched 37.5
+   to 39 fF, and ss_1v62_85_low read 0.769% against 0.023% at ff_1v98_m40_low. The residual
+   follows temperature (the PF branch) and supply (the gates). The count bench was not run
+   on this attempt.
+2. As 1 with the nfets of the four steering gates at INT3 three times wider (12 um) through a
+   width parameter of steer: -0.427 to +0.268% (scratch bench). The supply term shrank, the
+   temperature term stayed. The count bench was not run on this attempt.
+3. As 2 with a regular-Vt stand-in, w = 7.35 um, l = 1.1 um. Its channel fills more when hot,
+   41 to 42 fF switched at -40 C and 45 fF at 85 C at w = 7.3 um, which takes up part of the PF
+   branch's rise. The scratch bench read -0.254 to +0.304% at w = 7.3 um and -0.489 to +0.053% at
+   w = 8 um. At w = 7.35 um the count bench read -0.270% (ss_1v98_m40_low) to +0.286%
+   (ss_1v62_85_low), count error 0.07 to 1.86%, swing 0.172 to 0.276 I_B, start 86 to 259 ns and
+   osc_ratio 0.7230 to 0.7444 (``signoff sim signoff/crossings.toml count``, extracted
+   integrator). The budget is met at every crossing with 0.014% to spare. The baseline run of
+   the same command read 0.013 to 1.83%, 0.168 to 0.275 I_B, 85 to 255 ns and 0.7240 to 0.7462.
+
+Every attempt adds 55 to 60 fF to the normal-mode node (the stand-in and the wider gates'
+junctions), which the trim absorbs at tt: ac at tt read 79.86 MHz at code 17, 0.535 dB ripple
+and 30.86 dB at 240 MHz with attempt 3, against 79.50 MHz at code 16, 0.535 dB and 30.82 dB
+(``signoff sim signoff/robfilt.toml ac --corner tt``, extracted integrator). Where the trim runs
+out of code it costs cutoff: the four 85 C, high-passive crossings fall by 0.6 to 0.7 MHz
+(70.28 MHz at ss_1v62_85_high), and ss_1v62_85_low now trims at code 31 (the scratch bench's own trim).
+Taking the stand-in's capacitance out of C3's MIM would avoid that, at the cost of some of the
+lead's phase. The headroom row did not move (57.5 to 65.7 mV at the six 1.62 V crossings, both
+runs). The PF branch's own share is much larger at the oscillation frequency: at 60 MHz, small
+signal at the test-mode operating point, it adds 136 to 363 fF, so the 1 GHz figure says little
+of what the oscillator sees.
+
+The third attempt meets the budget, but it was not kept. Its stand-in adds to the parasitic share
+of INT3's node, which already reads 47.2% against 50%, and it interacts with the candidates for
+the parasitic share and the excess phase above. The shorter copies and cascodes of the parasitic
+share's third attempt alone lowered the change to 1.66 to 1.72% at the locked corners (count,
+schematic). thd, integ, tran, and count at the locked corners and with samples were not run on
+this attempt. The three candidates are to be taken together in one revision of the cells. The
+patch of the third attempt is kept with the attempts' records as mode_capacitance_3.patch.

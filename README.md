@@ -131,7 +131,9 @@ The test command is `make test`.
 ## Open items
 
 signoff/pending lists every row and part not met or not built, with its reason: the cutoff at the
-four 85 C, high-passive crossings (out of reach with a linear DAC after three recorded attempts,
-doc/failures.rst), the headroom at two 1.62 V crossings, and the budgets of the plan that are not
-met (parasitic share, mode capacitance, oscillator amplitude, excess phase, the limiter's transfer
-and the tuning range).
+four 85 C, high-passive crossings and the tuning range (out of reach with a linear DAC after three
+recorded attempts, doc/failures.rst), and three budgets of the plan that are not met (INT2's
+parasitic share, INT3's mode capacitance and the excess phase spread). Each of those three has
+three recorded attempts, and the third meets its budget in a scratch copy; the three candidates
+interact and are kept as patches in doc/attempts for one revision of the cells. The list also
+holds three weaknesses found in the benches.
