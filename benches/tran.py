@@ -6,11 +6,11 @@ from robfilt import bench, measure
 
 NODES = ["iinp", "iinn", "xdut.n2p", "xdut.n2n", "xdut.n3p", "xdut.n3n",
          "xdut.icm1", "xdut.icm2", "xdut.icm3"]
-SETTLED_AT = 0.95e-6
-STEP_AT = 1.0e-6
-TONES_AT = 1.5e-6
-WINDOW = (1.75e-6, 1.95e-6)
-STOP = 2.0e-6
+SETTLED_AT = 1.45e-6
+STEP_AT = 1.5e-6
+TONES_AT = 2.0e-6
+WINDOW = (2.25e-6, 2.45e-6)
+STOP = 2.5e-6
 BAND = 0.02
 
 
@@ -20,9 +20,22 @@ def settle_time(time, wave, final, since):
     return time[outside[-1]] if len(outside) else since
 
 
+def operating_point(code):
+    """Each node's DC value with the supply up, which the power-up must reach."""
+    control = ["op"] + [f"let node{index} = v({node})" for index, node in enumerate(NODES)]
+    control += [f"print node{index}" for index in range(len(NODES))]
+    found = bench.values(bench.run("tran_op", bench.surroundings(code, "dc 0", "iin iinn iinp dc 0"),
+                                   "\n".join(control)))
+    missing = [node for index, node in enumerate(NODES) if f"node{index}" not in found]
+    if missing:
+        raise bench.SimulationError(f"the operating point gave no value for {', '.join(missing)}")
+    return [found[f"node{index}"] for index in range(len(NODES))]
+
+
 def main():
     sweep = bench.code_sweep()
     code, cutoffs = bench.trim(sweep)
+    settled = operating_point(code)
 
     # 50 uA common-mode step into int2, then both tones at 10 uA peak
     source = "\n".join([
@@ -45,8 +58,8 @@ def main():
     startup, recovery = 0.0, 0.0
     for index, node in enumerate(NODES):
         wave = columns[2 * index + 1]
-        final = np.interp(SETTLED_AT, time, wave)
-        startup = max(startup, settle_time(time[time <= SETTLED_AT], wave[time <= SETTLED_AT], final, 0))
+        # against the operating point, so a slow tail counts; a node never inside reads SETTLED_AT
+        startup = max(startup, settle_time(time[time <= SETTLED_AT], wave[time <= SETTLED_AT], settled[index], 0))
         before = (time > STEP_AT) & (time <= TONES_AT)
         after = np.interp(TONES_AT, time, wave)
         recovery = max(recovery, settle_time(time[before], wave[before], after, STEP_AT) - STEP_AT)

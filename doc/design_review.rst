@@ -259,6 +259,9 @@ Each row names the run that covers it.
      - A poly lead tracks the passives, not the transistors.
      - serious
      - Triode nfet leads on the capacitors' ground side, gate on VBN; lighter copy cascodes.
+       integ reads -0.04 to +0.46 degrees over the crossings (crossings run at commit ac05c79,
+       extracted integrator), so the spread still misses its budget (pending after three
+       attempts, see the design failures).
      - integ excess_phase_deg and ac ripple at every crossing, CI crossings run, extracted integrator.
    * - V3
      - A voltage-domain limiter cannot hold the swing at 0.15 to 0.3 I_B.
