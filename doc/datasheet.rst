@@ -115,6 +115,9 @@ from its layout with capacitance only, and the bias, steering, replica, PF branc
 their schematics. Every figure is taken at the code that the bench's own trim picks at that corner.
 The model's error in the same tables comes from the model bench of those runs, and doc/records.rst
 (make records at commit ac05c79) sets the model beside the transistors at every corner and crossing.
+The power-up figures come instead from ``signoff sim signoff/robfilt.toml tran --samples 0`` and
+``signoff sim signoff/crossings.toml tran`` at commit 448c0cc, whose tran bench measures the
+settling against the filter's operating point. The circuit is that of ac05c79.
 
 At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and C; fast_hot: ff,
 85 C, 1.98 V, low R and C):
@@ -184,8 +187,8 @@ At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and
      -
    * - Power-up (ns)
      - at most 1000
-     - 704
-     - 917
+     - 705
+     - 989
      - 530
      -
    * - Rejection of 240 MHz against 10 MHz from power-up (dB)
@@ -249,7 +252,7 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - 255
      - 47.26
      - 64.6
-     - 929
+     - 1037
      - 30.45
      - 57.5
      - 1.15
@@ -262,7 +265,7 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - 197
      - 48.75
      - 64.3
-     - 917
+     - 989
      - 30.82
      - not run
      - 1.11
@@ -301,7 +304,7 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - 243
      - 51.23
      - 65.2
-     - 922
+     - 1027
      - 30.97
      - not run
      - 0.70
@@ -314,7 +317,7 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - 178
      - 54.72
      - 64.3
-     - 898
+     - 946
      - 30.68
      - not run
      - 0.56
@@ -327,7 +330,7 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - 106
      - 46.98
      - 58.1
-     - 602
+     - 603
      - 30.76
      - not run
      - 0.91
@@ -353,7 +356,7 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - 180
      - 49.66
      - 65.1
-     - 861
+     - 887
      - 30.31
      - 64.9
      - 0.80
@@ -366,7 +369,7 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - 154
      - 50.83
      - 64.6
-     - 829
+     - 845
      - 30.53
      - not run
      - 0.70
@@ -405,7 +408,7 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - 191
      - 54.60
      - 65.8
-     - 850
+     - 876
      - 30.82
      - not run
      - 0.63
@@ -418,7 +421,7 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - 136
      - 57.89
      - 64.7
-     - 795
+     - 805
      - 30.28
      - not run
      - 0.45
@@ -451,8 +454,10 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
 
 The cutoff misses its row at the four crossings at 85 C with high passives, where code 31 reaches
 only 70.93 to 74.12 MHz. That row stands open in signoff/pending as out of reach with a linear DAC,
-and doc/failures.rst and doc/attempts record the three attempts and the analysis. Every other row
-is met at every crossing.
+and doc/failures.rst and doc/attempts record the three attempts and the analysis. Power-up misses
+its row at the two cold, low-passive ss crossings (1037 and 1027 ns), where the CMFB error nodes
+settle last. That row stands open in signoff/pending with no attempt made yet. Every other row is
+met at every crossing.
 
 The counter's logic figures and the flow's slack and violations are given in the section on the
 counter below.
@@ -504,7 +509,7 @@ Trim procedure
 
 The tester trims each part from the count alone.
 
-1. Set CODE to 16 with TE low, and wait 1 us for the bias and CMFB to settle.
+1. Set CODE to 16 with TE low, and wait 1.1 us for the bias and CMFB to settle.
 2. Raise TE and wait for DONE, which rises 42 clk_ref periods after the first clk_ref edge that
    sees TE high, about 4.4 us.
 3. Read COUNT and infer the cutoff as K COUNT.
@@ -512,12 +517,12 @@ The tester trims each part from the count alone.
    and down if it is above, and repeat from the wait in step 1.
 5. Keep the code whose count lies nearest 188.
 
-A binary search over the five bits takes five measurements, about 5.5 us each with the 1 us
+A binary search over the five bits takes five measurements, about 5.6 us each with the 1.1 us
 settling wait, so the trim takes about 28 us of tester time at 10 MHz. Because the cutoff rises
-monotonically with the code, the search cannot settle on a wrong branch. The 1 us wait is taken from
-the power-up bench, in which the bias and CMFB settle within 0.93 us of the supply ramp at every
-corner and crossing; no run steps the code alone, so the settling after a code step is not
-simulated.
+monotonically with the code, the search cannot settle on a wrong branch. The 1.1 us wait is taken
+from the power-up bench, in which the bias and CMFB settle within 1.04 us of the supply ramp at
+every corner and crossing (tran at commit 448c0cc); no run steps the code alone, so the settling
+after a code step is not simulated.
 
 Counter
 -------

@@ -616,3 +616,19 @@ share's third attempt alone lowered the change to 1.66 to 1.72% at the locked co
 schematic). thd, integ, tran, and count at the locked corners and with samples were not run on
 this attempt. The three candidates are to be taken together in one revision of the cells. The
 patch of the third attempt is kept with the attempts' records as mode_capacitance_3.patch.
+
+Power-up against the operating point
+------------------------------------
+
+The tran bench first took each node's settled value from the node itself at 0.95 us, so a node
+still drifting then read as settled. At slow_cold the three CMFB error nodes were still 3.5% above
+their operating point at 0.95 us (0.817 V against 0.790 V), closing in with a time constant of
+about 70 ns, while the bench read a power-up of 917 ns. The bench now takes every node's value
+from an operating point of the same filter with the supply up, and searches up to 1.45 us, with
+the common-mode step and the tones moved 0.5 us later. It reads 988.9 ns at slow_cold, and
+1037.4 ns at ss_1v62_m40_low and 1027.0 ns at ss_1v98_m40_low against the 1000 ns row, the
+other crossings 518 to 989 ns (``signoff sim signoff/robfilt.toml tran --samples 0`` and
+``signoff sim signoff/crossings.toml tran`` at commit 448c0cc, extracted integrator). The hot
+crossings did not move. The row at the two cold, low-passive crossings stands in signoff/pending
+with no attempt made yet. A larger share of trim current at power-up, as in "Power-up with the
+slower CMFB" above, is where an attempt would start.

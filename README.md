@@ -46,7 +46,7 @@ PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high).
 | Oscillator start (ns) | at most 800 | 197 (slow_cold), 90 to 197 | 255 (ss_1v62_m40_low), 85 to 255 |
 | Integrator DC gain at the trimmed code (dB) | at least 36 | 48.75 (slow_cold); 8 samples 38.66 to 58.87 | 38.48 (ff_1v62_85_high), 38.48 to 57.89 |
 | CMFB phase margin, whole filter (deg) | at least 45 | 58.8 (tt), 58.8 to 64.3 | 58.1 (ss_1v98_85_low), 58.1 to 65.8 |
-| Power-up (ns) | at most 1000 | 917 (slow_cold), 530 to 917 | 929 (ss_1v62_m40_low), 518 to 929 |
+| Power-up (ns), tran at commit 448c0cc | at most 1000 | 989 (slow_cold), 530 to 989 | 1037 (ss_1v62_m40_low, missed), 518 to 1037 |
 | Rejection from power-up (dB) | at least 26 | 30.68 (fast_hot), 30.68 to 30.82 | 30.28 (ff_1v98_m40_high), 30.28 to 33.70 |
 | Rejection after a test-mode excursion (dB) | at least 26 | 30.89 (tt) | not run there |
 | Power, mid code, oscillator off (mW) | at most 11 | 6.50 (tt) | not run there |
@@ -132,8 +132,9 @@ The test command is `make test`.
 
 signoff/pending lists every row and part not met or not built, with its reason: the cutoff at the
 four 85 C, high-passive crossings and the tuning range (out of reach with a linear DAC after three
-recorded attempts, doc/failures.rst), and three budgets of the plan that are not met (INT2's
+recorded attempts, doc/failures.rst), the power-up at two cold, low-passive crossings (found when
+the tran bench began to measure against the operating point, no attempt yet), and three budgets of the plan that are not met (INT2's
 parasitic share, INT3's mode capacitance and the excess phase spread). Each of those three has
 three recorded attempts, and the third meets its budget in a scratch copy; the three candidates
 interact and are kept as patches in doc/attempts for one revision of the cells. The list also
-holds three weaknesses found in the benches.
+holds two weaknesses found in the benches.
