@@ -11,8 +11,8 @@ K_MHZ_PER_COUNT = 0.42466
 
 TE_RISE = 200e-9
 EDGE = 2e-9
-STOP = 4.8e-6
-READ_AT = 4.75e-6
+STOP = 4.62e-6
+READ_AT = 4.6e-6
 SETTLED = (3.0e-6, 4.6e-6)
 CAPACITANCE_HZ = 1e9
 
@@ -80,8 +80,7 @@ def swing_share(difference, total, level):
 
 def main():
     level = bench.vdd()
-    sweep = bench.code_sweep()
-    code, cutoffs = bench.trim(sweep)
+    code, cutoffs, _ = bench.trim_search()
     cutoff = cutoffs[code]
 
     omega = 2 * np.pi * CAPACITANCE_HZ
@@ -96,7 +95,9 @@ let c_test = imag(2 / (v(xdut.n3p) - v(xdut.n3n))) / {omega}
 print c_test
 alter vte dc=0
 
+* the 0.2 ns cap holds the oscillator's frequency; reltol 1e-4 here only adds rejected steps
 save xdut.n3p xdut.n3n outp outn done {' '.join(f'count{bit}' for bit in range(10))}
+option reltol=1e-3
 tran 0.2n {STOP} 0 0.2n
 wrdata int3.txt v(xdut.n3p)-v(xdut.n3n)
 wrdata outputs.txt v(outp)-v(outn) v(outp)+v(outn)

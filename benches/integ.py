@@ -115,7 +115,7 @@ def margins(freq, matrix):
 
 
 def main():
-    code, _ = bench.trim(bench.code_sweep())
+    code = bench.trim_search()[0]
     print(f"code = {code}")
     figures = single(code)
     for name in ("dc_gain_db", "node_g_pct", "excess_phase_deg", "c_node_ff", "c_parasitic_ff",

@@ -72,7 +72,7 @@ def transfer(code):
 
 
 def main():
-    code, _ = bench.trim(bench.code_sweep())
+    code = bench.trim_search()[0]
     found = transfer(code)
     print(f"code = {code}")
     for name in FIGURES + ("df_amplitude_ib",):

@@ -1,8 +1,8 @@
 """model: each integrator alone in its own surroundings, the model from their figures, and the filter.
 
-The trim code is found again from the whole filter's ac sweep. Each integrator then runs alone at
-that code with its own capacitor, lead and every load that hangs on its nodes in the top cell, held
-at balance by a bench dc servo. The model's cutoff, ripple and noise are printed beside the
+The trim code is found again from the whole filter's ac response, by the same search as count and
+tran. Each integrator then runs alone at that code with its own capacitor, lead and every load that
+hangs on its nodes in the top cell, held at balance by a bench dc servo. The model's cutoff, ripple and noise are printed beside the
 transistors' at the same code.
 """
 
@@ -205,7 +205,7 @@ def filter_noise(code):
     """The transistors' input noise spectrum from .noise on the whole filter at the code."""
     body = bench.surroundings(code=code)
     control = [f"noise v(outp, outn) iin {NOISE_SWEEP}", "setplot noise1", "wrdata filter_noise.txt inoise_spectrum"]
-    bench.run("filter_noise", body, "\n".join(control))
+    bench.run("filter_noise", body, "\n".join(control), klu=False)
     return read_spectrum("filter_noise.txt")
 
 
@@ -229,8 +229,7 @@ def temp():
 
 
 def main():
-    sweep = bench.code_sweep()
-    code, cutoffs = bench.trim(sweep)
+    code, cutoffs, sweep = bench.trim_search()
     freq, gain_db = sweep[code]
     print(f"code = {code}")
 
@@ -239,7 +238,7 @@ def main():
     output = None
     for index in (1, 2, 3):
         body, control = block_deck(index, code)
-        log = bench.run(f"block{index}", body, control)
+        log = bench.run(f"block{index}", body, control, klu=False)
         if "copy_bias" not in bench.values(log):
             raise bench.SimulationError(f"block{index} printed no copy bias")
         block_freq, vectors = read_block(index)

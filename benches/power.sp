@@ -9,6 +9,7 @@ iin iinn iinp dc 0
 
 .control
 set num_threads=1
+option klu
 save vdd vdd#branch
 tran 1n 1u
 meas tran supply avg i(vdd) from=0.5u to=1u

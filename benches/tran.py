@@ -33,8 +33,7 @@ def operating_point(code):
 
 
 def main():
-    sweep = bench.code_sweep()
-    code, cutoffs = bench.trim(sweep)
+    code = bench.trim_search()[0]
     settled = operating_point(code)
 
     # 50 uA common-mode step into int2, then both tones at 10 uA peak
@@ -47,7 +46,8 @@ def main():
     ])
     control = "\n".join([
         "save outp outn " + " ".join(NODES),
-        f"tran 0.05n {STOP} 0 0.05n uic",
+        # a 0.1 ns cap warps the 240 MHz tone by 0.2%, about 0.05 dB of rejection
+        f"tran 0.05n {STOP} 0 0.1n uic",
         "wrdata tran_out.txt v(outp)-v(outn)",
         "wrdata tran_nodes.txt " + " ".join(f"v({node})" for node in NODES),
     ])

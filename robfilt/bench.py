@@ -66,11 +66,17 @@ def surroundings(code=MID_CODE, te="dc 0", source="iin iinn iinp dc 0 ac 1"):
     ])
 
 
-def run(stem, body, control):
-    """Run a deck in the run folder and return its log; raise on any ngspice error."""
+def run(stem, body, control, klu=True):
+    """Run a deck in the run folder and return its log; raise on any ngspice error.
+
+    KLU gives the default solver's answers here in less time, but breaks .noise, so a deck
+    with a noise analysis passes klu=False. The direct Newton attempt at the operating point
+    fails at every code and corner, so noopiter goes straight to gmin stepping.
+    """
     deck = folder() / f"{stem}.sp"
     log = folder() / f"{stem}.log"
-    deck.write_text(f"* robfilt {stem}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    solver = "option klu noopiter\n" if klu else "option noopiter\n"
+    deck.write_text(f"* robfilt {stem}\n{body}\n.control\nset num_threads=1\n{solver}{control}\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder(), capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
@@ -89,14 +95,14 @@ def values(text):
     return found
 
 
-def code_sweep(codes=CODES):
+def code_sweep(codes=CODES, stem="code_sweep"):
     """AC response of the filter at each code, in one ngspice process. Returns {code: (freq, gain_db)}."""
     level = vdd()
     control = []
     for code in codes:
         control += [f"alter vcode{bit} dc={level if code >> bit & 1 else 0}" for bit in range(5)]
         control += ["ac dec 100 1meg 1g", f"wrdata code{code}.txt v(outp)-v(outn)", "destroy all"]
-    run("code_sweep", surroundings(), "\n".join(control))
+    run(stem, surroundings(), "\n".join(control))
     sweep = {}
     for code in codes:
         freq, real, imag = measure.read_wrdata(folder() / f"code{code}.txt", 3)
@@ -107,8 +113,41 @@ def code_sweep(codes=CODES):
 def trim(sweep):
     """The code whose cutoff lies nearest the target, with every code's cutoff."""
     cutoffs = {code: measure.cutoff(*response) for code, response in sweep.items()}
-    code = min(cutoffs, key=lambda each: abs(cutoffs[each] - TARGET_HZ))
+    code = min(sorted(cutoffs), key=lambda each: abs(cutoffs[each] - TARGET_HZ))
     return code, cutoffs
+
+
+def rising(cutoffs):
+    codes = sorted(cutoffs)
+    return all(cutoffs[a] < cutoffs[b] for a, b in zip(codes, codes[1:]))
+
+
+def trim_search(stride=4):
+    """The trimmed code as trim() finds it over all 32 codes, in two short sweeps.
+
+    The first sweep takes every stride-th code and the top one, the second fills the span in
+    which the cutoff passes the target. That is the full sweep's answer while the cutoff rises
+    with the code, which ac's own sweep shows at every corner. Where either sweep finds it
+    falling, every code is swept. Returns the code, the cutoffs found and their responses.
+    """
+    coarse = sorted(set(CODES[::stride]) | {CODES[-1]})
+    sweep = code_sweep(coarse, "trim_coarse")
+    cutoffs = trim(sweep)[1]
+    fine = []
+    if rising(cutoffs):
+        below = [code for code in coarse if cutoffs[code] <= TARGET_HZ]
+        above = [code for code in coarse if cutoffs[code] > TARGET_HZ]
+        if below and above:
+            fine = list(range(below[-1] + 1, above[0]))
+    else:
+        fine = [code for code in CODES if code not in sweep]
+    if fine:
+        sweep.update(code_sweep(fine, "trim_fine"))
+        cutoffs = trim(sweep)[1]
+        if not rising(cutoffs) and len(sweep) < len(CODES):
+            sweep.update(code_sweep([code for code in CODES if code not in sweep], "trim_rest"))
+    code, cutoffs = trim(sweep)
+    return code, cutoffs, sweep
 
 
 def largest_step_pct(cutoffs):

@@ -1,0 +1,59 @@
+import numpy as np
+import pytest
+
+from robfilt import bench, measure
+
+FREQ = np.logspace(6, 9, 301)
+
+
+def response(edge_hz):
+    """A lowpass whose 0.5 dB edge lies exactly at edge_hz."""
+    corner = edge_hz / (10 ** 0.05 - 1) ** 0.25
+    return FREQ, -10 * np.log10(1 + (FREQ / corner) ** 4)
+
+
+def fake_sweep(monkeypatch, curve):
+    swept = []
+
+    def code_sweep(codes=bench.CODES, stem="code_sweep"):
+        swept.extend(codes)
+        return {code: response(curve(code)) for code in codes}
+
+    monkeypatch.setattr(bench, "code_sweep", code_sweep)
+    return swept
+
+
+def full_answer(curve):
+    return bench.trim({code: response(curve(code)) for code in bench.CODES})[0]
+
+
+def test_response_edge():
+    assert measure.cutoff(*response(80e6)) == pytest.approx(80e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("first_hz", [45e6, 52e6, 61.3e6, 70e6, 79.9e6, 81e6, 20e6])
+def test_rising_curve_matches_full_sweep(monkeypatch, first_hz):
+    curve = lambda code: first_hz * 1.035 ** code
+    swept = fake_sweep(monkeypatch, curve)
+    code, cutoffs, sweep = bench.trim_search()
+    assert code == full_answer(curve)
+    assert code in cutoffs and code in sweep
+    assert len(set(swept)) < 16
+
+
+@pytest.mark.parametrize("peak", [5, 14, 22, 27])
+def test_folding_curve_sweeps_every_code(monkeypatch, peak):
+    # rises to a peak above the target, then falls back through it
+    curve = lambda code: 90e6 * 0.96 ** abs(code - peak)
+    swept = fake_sweep(monkeypatch, curve)
+    code, _, _ = bench.trim_search()
+    assert code == full_answer(curve)
+    assert sorted(set(swept)) == list(bench.CODES)
+
+
+@pytest.mark.parametrize("jump, nearer", [(-0.4e6, 10), (0.8e6, 9)])
+def test_target_in_fine_span_picks_nearer_side(monkeypatch, jump, nearer):
+    # 80 MHz lies between codes 9 and 10
+    curve = lambda code: 61e6 + 2e6 * code + (jump if code >= 10 else 0)
+    fake_sweep(monkeypatch, curve)
+    assert bench.trim_search()[0] == nearer == full_answer(curve)
