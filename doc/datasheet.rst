@@ -453,8 +453,9 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - 0.71
 
 The cutoff misses its row at the four crossings at 85 C with high passives, where code 31 reaches
-only 70.93 to 74.12 MHz. That row stands open in signoff/pending as out of reach with a linear DAC,
-and doc/failures.rst and doc/attempts record the three attempts and the analysis. Power-up misses
+only 70.93 to 74.12 MHz. That row fails in the crossings' run and stands open in signoff/pending.
+doc/failures.rst and doc/attempts record three attempts, which changed N0 at a fixed unit and so
+do not show the row out of reach. Power-up misses
 its row at the two cold, low-passive ss crossings (1037 and 1027 ns), where the CMFB error nodes
 settle last. That row stands open in signoff/pending with no attempt made yet. Every other row is
 met at every crossing.

@@ -310,11 +310,11 @@ at ff_1v62_85_high and 37.7 to 57.6 dB over the sixteen crossings, with the resi
 and the drawn cell's integ_block 44.83 dB at slow_cold (signoff run signoff/integrator.toml at
 commit e64e3c3).
 
-Tuning span out of reach with a linear DAC
-------------------------------------------
+Tuning span with a linear DAC
+-----------------------------
 
-After the three attempts on N0 (13, 17 and 14, above) the span is held as out of reach for this
-circuit. With I_B = I_u (N0 + code) the first step in g_m is alpha / N0 and the span
+After the three attempts on N0 (13, 17 and 14, above) the span was first held as out of reach for
+this circuit. With I_B = I_u (N0 + code) the first step in g_m is alpha / N0 and the span
 ((N0 + 31) / N0)^alpha. The cold, low-passive crossings trim at codes 4 to 6 with alpha near
 0.66, so a 4% step needs N0 of at least 17, which gives a span of 2.82 in current and about 1.63
 in g_m at the hot end, where alpha is near 0.47. The four 85 C, high-passive crossings need about
@@ -324,6 +324,11 @@ extracted integrator).
 Closing it needs copies nearer weak inversion, whose alpha is higher at both ends, or a DAC
 whose unit current rises with temperature independently of the resistor corner; neither is
 built.
+
+The three attempts changed N0 at a fixed unit current, which moves the span between the ends of
+the code but not its temperature share. They do not show the row out of reach, so out_of_reach
+was taken out of signoff/crossings.toml: the cutoff row now fails in the crossings' run and stands
+in signoff/pending with its best figure until the g_m reference of the plan's section 10 is built.
 
 Lead retune after extraction
 ----------------------------
