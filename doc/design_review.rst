@@ -6,7 +6,10 @@ finding with its failing case, its severity, the fix taken in the circuit, and t
 that covers it. Rows R1 to R12 come from the review of the plan. C1 comes from a second review of
 the plan, made by reading alone. D1 to D6 come from a review of the architecture changes made after
 the crossings were run, and only the findings on the bias and the integrator are listed here.
-Each row names the run that covers it.
+X1 to X8 come from the run of the first circuit at the crossings, V1 to V7 from the review of the
+fourth revision, W1 to W5 from the run of the corners and layout landing, and Y1 to Y5 from the
+review of the fifth revision, whose g_m reference is not built yet. Each row names the run that
+covers it, or says that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +209,7 @@ Each row names the run that covers it.
        (code 20) and collapsed to 35.5 MHz at code 27; at ff, 1.98 V, 85 C, high passives code 31
        reached only 71.5 MHz. The PMOS source and cascode had about 0.39 V each at code 27.
      - serious
-     - PMOS sources and cascodes widened, N0 = 17, VBX for the cross cascodes; headroom bench and row at code 31. The curve now rises at every step at every crossing (steps of at most 3.93%), but the four 85 C high-passive crossings reach only 70.93 to 74.12 MHz at code 31 (ac, crossings run at commit ac05c79, extracted integrator), listed in signoff/pending as out of reach with a linear DAC.
+     - PMOS sources and cascodes widened, N0 = 17, VBX for the cross cascodes; headroom bench and row at code 31. The curve now rises at every step at every crossing (steps of at most 3.93%), but the four 85 C high-passive crossings reach only 70.93 to 74.12 MHz at code 31 (ac, crossings run at commit ac05c79, extracted integrator), listed in signoff/pending as a miss (W2).
      - ac (code, step_pct, code0_ratio, code31_ratio) and headroom at every crossing of
        signoff/crossings.toml, in CI.
    * - X2
@@ -288,3 +291,69 @@ Each row names the run that covers it.
      - moderate
      - Loads added before drawing; the extracted netlist now carries 3.8 to 4.0 fF there.
      - integ at every corner and crossing, extracted, CI runs.
+   * - W1
+     - One trim does not hold: at tt and 1.8 V the code trimmed at 27 C (16) reads 93.73 MHz at
+       -40 C and 68.50 MHz at 85 C.
+     - serious
+     - The code is to set g_m through a g_m reference (the plan's section 10). Not built yet.
+     - Not run yet. The drift row of section 10 (trim at 27 C and 1.8 V, read at the corner's own
+       temperature and supply) at every crossing and locked corner will cover it.
+   * - W2
+     - The code runs out at every 85 C corner with high MIM (70.3 to 74.1 MHz at code 31), and the
+       three recorded attempts changed N0 at a fixed unit, so the row was not shown out of reach.
+     - serious
+     - out_of_reach is removed from signoff/crossings.toml, so the cutoff row fails there and stands
+       in signoff/pending with its best figure. The g_m reference of section 10 is not built yet.
+     - ac at every crossing (code, step_pct, code0_ratio, code31_ratio), CI crossings run. The
+       codes to spare on each side (section 10, rows) are not printed yet.
+   * - W3
+     - CI took 289 CPU-minutes, so it cannot finish within 120 minutes on a 2-core machine.
+     - serious
+     - The benches' own cost is cut (solver, step caps, simulated length, trim search), with every
+       configuration, crossing, sample, fault and row still run; doc/ci_cost.rst gives each bench
+       before and after.
+     - User time of ``time bash .ci/run`` on a clean clone, in the README.
+   * - W4
+     - IREF at 9 and 11 uA moves the trim at tt from code 16 to 20 and 13.
+     - moderate
+     - With the code inside the g_m loop of section 10, IREF's value cancels. Not built yet.
+     - Not run yet. ac with IREF at 9 and 11 uA (section 10, what follows the new bias).
+   * - W5
+     - ``make records`` and ``make thd-sweep`` import matplotlib, which no set-up step installed.
+     - moderate
+     - requirements.txt lists every Python package a make target imports; the README's set-up and
+       .ci/run install it.
+     - ``make records`` on a fresh clone after the README's set-up, with an empty HOME.
+   * - Y1
+     - A DAC that scales a constant-g_m current leaves the exponent in the code, so no N0 gives both
+       two codes to spare and a 4% first step.
+     - serious
+     - The code inside the g_m loop, N0 near 30 to 36 (section 10). Not built yet.
+     - Not run yet. ac at -40 C with low passives and at 85 C with high passives (largest step,
+       codes to spare), section 10.
+   * - Y2
+     - A reference held at its replica's density leaves the copies' exponent moving with
+       temperature (86.6 MHz at -40 C, 74.7 MHz at 85 C for a part trimmed at tt).
+     - serious
+     - The replica at the copies' own density at every code, and the drift budget of section 10.
+       Not built yet.
+     - Not run yet. The drift row at every process and passive corner (section 10).
+   * - Y3
+     - Holding g_m at a resistor makes the top-code current follow 1/(mu R^2), about 1.2 mA a PMOS
+       source at ss, 1.62 V, 85 C with low R, more than the present headroom allows.
+     - serious
+     - PMOS source and cascode sized for it, or the current bounded with the trim kept two codes
+       away (section 10, current at the top code). Not built yet.
+     - Not run yet. headroom at code 31 and ac over all codes at that corner.
+   * - Y4
+     - A part whose count reads 3.4% high trims to 77.4 MHz and reads 73.6 MHz at 85 C.
+     - serious
+     - The count's error at 27 C and 1.8 V budgeted at +-1% and set aside in the drift row's window
+       of 76.8 to 83.2 MHz (section 10, one trim). Not built yet.
+     - Not run yet. The count at 27 C and 1.8 V at each process and passive corner, a recorded make
+       target (section 10, rows).
+   * - Y5
+     - Mid-code I_B falls to about 55 to 60 uA at -40 C with high R, so the THD margin halves.
+     - moderate
+     - The lowest mid-code I_B kept at or above 80 uA (section 10, THD at mid code). Not built yet.
+     - Not run yet. thd at mid code at the cold, high-R crossings, with I_B printed.
