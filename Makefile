@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices logic mismatch records limiter thd-sweep layout layout-png flow clean
+.PHONY: all cosim sim test signoff devices logic mismatch records limiter thd-sweep layout layout-png flow ci-cost clean
 
 all: cosim
 
@@ -77,6 +77,10 @@ limiter: cosim layout
 # the model's THD against I_B, about 15 seconds on one core
 thd-sweep:
 	$(PYTHON) -m benches.thd_sweep "$$(git rev-parse --short HEAD)"
+
+# bench cost and figures of two whole CI runs: make ci-cost BEFORE=DIR AFTER=DIR, each a run's build/signoff
+ci-cost:
+	$(PYTHON) -m robfilt.ci_cost $(BEFORE) $(AFTER) doc/ci_cost_runs.rst "$(BEFORE_NAME)" "$(AFTER_NAME)"
 
 # the counter through the stock OpenROAD flow; output in build/flow
 flow:
