@@ -38,7 +38,7 @@ PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high).
 
 | Figure | Limit | Locked corners: worst (where), range | Crossings: worst (where), range |
 |---|---|---|---|
-| Cutoff after trim (MHz) | 76 to 84 | 79.49 (slow_cold), 79.49 to 80.26; 8 samples at tt 79.51 to 80.53 | 70.93 (ss_1v62_85_high, missed, out of reach), 70.93 to 81.05 |
+| Cutoff after trim (MHz) | 76 to 84 | 79.49 (slow_cold), 79.49 to 80.26; 8 samples at tt 79.51 to 80.53 | 70.93 (ss_1v62_85_high, missed), 70.93 to 81.05 |
 | Passband ripple (dB) | at most 1.0 | 0.617 (fast_hot), 0.50 to 0.617; samples 0.518 to 0.576 | 0.641 (ss_1v98_85_low), 0.50 to 0.641 |
 | Attenuation at 240 MHz (dB) | at least 26 | 30.68 (fast_hot), 30.68 to 30.84 | 30.32 (ff_1v98_m40_high), 30.32 to 33.71 |
 | THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.148 (fast_hot), 0.121 to 0.148; samples 0.120 to 0.150 | 0.172 (ff_1v62_85_high), 0.115 to 0.172 |
@@ -103,12 +103,23 @@ code 14, cutoff 79.431 MHz, oscillator 58.452 MHz), so the count's quantisation 
 
 ## Tools and use
 
-The project needs ngspice 45 with vlnggen, Verilator, Icarus Verilog, Python 3 with numpy and pytest,
-GNU make, Magic, KLayout, OpenROAD with Yosys and OpenSTA and the OpenROAD flow scripts in
-$FLOW_HOME (for the counter's flow), matplotlib (for the plots of `make records`
-and `make thd-sweep` only) and the sky130A PDK in $PDK_ROOT. Sign-off is the machine's `signoff` command, which the project needs
-and does not ship. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in signoff/pending.
+The project needs ngspice 45 with vlnggen, Verilator, Icarus Verilog, Python 3, GNU make, Magic,
+KLayout, OpenROAD with Yosys and OpenSTA, the OpenROAD flow scripts in $FLOW_HOME (for the
+counter's flow) and the sky130A PDK in $PDK_ROOT. Sign-off is the machine's `signoff` command,
+which the project needs and does not ship. Only a run that ends in SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+On a fresh machine that has the EDA tools, the kit and `signoff`, the set-up is:
+
+```
+apt-get update && apt-get install -y make patch coreutils time
+python3 -m pip install -r requirements.txt
+"${PYTHON_EXE:-python3}" -m pip install "pyyaml>=5"
+```
+
+requirements.txt lists every Python package that a make target imports: numpy, pytest and
+matplotlib (the plots of `make records` and `make thd-sweep`). PyYAML is for the flow scripts'
+own Python. .ci/run makes the same installs.
 
 | Command | What it does |
 |---|---|
@@ -131,8 +142,9 @@ The test command is `make test`.
 ## Open items
 
 signoff/pending lists every row and part not met or not built, with its reason: the cutoff at the
-four 85 C, high-passive crossings and the tuning range (out of reach with a linear DAC after three
-recorded attempts, doc/failures.rst), the power-up at two cold, low-passive crossings (found when
+four 85 C, high-passive crossings and the tuning range (missed; the three recorded attempts in
+doc/failures.rst changed N0 at a fixed unit and do not show the row out of reach, so it fails in
+the crossings' run until the g_m reference of the plan's section 10 is built), the power-up at two cold, low-passive crossings (found when
 the tran bench began to measure against the operating point, no attempt yet), and three budgets of the plan that are not met (INT2's
 parasitic share, INT3's mode capacitance and the excess phase spread). Each of those three has
 three recorded attempts, and the third meets its budget in a scratch copy; the three candidates
