@@ -312,7 +312,8 @@ covers it, or says that none does yet.
      - The benches' own cost is cut (solver, step caps, simulated length, trim search), with every
        configuration, crossing, sample, fault and row still run; doc/ci_cost.rst gives each bench
        before and after.
-     - User time of ``time bash .ci/run`` on a clean clone, in the README.
+     - User time of ``time bash .ci/run`` on a clean clone with an empty HOME: 107.7 CPU-minutes
+       at commit fad3fd9 (278.6 at fcf6ec8), in the README and doc/ci_cost.rst.
    * - W4
      - IREF at 9 and 11 uA moves the trim at tt from code 16 to 20 and 13.
      - moderate
@@ -323,7 +324,8 @@ covers it, or says that none does yet.
      - moderate
      - requirements.txt lists every Python package a make target imports; the README's set-up and
        .ci/run install it.
-     - ``make records`` on a fresh clone after the README's set-up, with an empty HOME.
+     - ``make records`` on a fresh clone of fad3fd9 after the README's set-up, with an empty HOME:
+       it ran (2.2 minutes on 8 cores), and doc/records.rst changed only in its commit.
    * - Y1
      - A DAC that scales a constant-g_m current leaves the exponent in the code, so no N0 gives both
        two codes to spare and a 4% first step.

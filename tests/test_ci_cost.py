@@ -62,3 +62,8 @@ def test_fault_reruns_counted_apart(tmp_path):
     found = ci_cost.runs(tmp_path)
     assert found[("robfilt, fault swapped_pair", "ac")] == {"tt": 40}
     assert found[("robfilt", "ac")] == {"tt": 1}
+
+
+@pytest.mark.parametrize("move, bound, expected", [(0, 0, True), (0.05, 0.1, True), (-0.05, 0.1, True), (0.2, 0.1, False), (-0.2, 0.1, False)])
+def test_kept_within_a_tenth(move, bound, expected):
+    assert ci_cost.kept(move, bound) is expected

@@ -135,9 +135,15 @@ own Python. .ci/run makes the same installs.
 | `make thd-sweep` | THD against I_B from the model's large-signal form, written to doc/thd_sweep.rst (seconds, not in CI) |
 | `make layout` | draws the integrator with Magic into build/gds/integrator.gds, which every configuration extracts |
 | `make layout-png` | redraws doc/integrator_layout.png from the built GDS |
+| `make ci-cost BEFORE=DIR AFTER=DIR` | each bench's cost and figures from the build/signoff folders of two whole CI runs, written to doc/ci_cost_runs.rst |
 | `bash .ci/run` | what CI runs: installs the Python packages, `make test`, `make layout`, then `signoff run` on every configuration, and prints signoff/pending |
 
 The test command is `make test`.
+
+CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 107.7 CPU-minutes of user
+time and 17.4 minutes of wall time at commit fad3fd9 on an 8-core machine (278.6 CPU-minutes and
+51.2 minutes at fcf6ec8, on a machine shared with other simulations). On 2 cores that is about
+55 minutes. doc/ci_cost.rst gives each bench's cost and figures before and after.
 
 ## Open items
 
