@@ -84,7 +84,8 @@ frequency by 0.03% or more, enough to flip a count at some corners.
 Runs and figures
 ----------------
 
-The tables below come from the run folders of the two CI runs above (``make ci-cost``). Each
+The tables below come from the run folders of the two CI runs above (``make ci-cost``). In both, the
+integrator is the drawn cell extracted with capacitance only and the other cells are schematics. Each
 figure in the second table is kept within its bound. tran is also compared at ss_1v62_m40_low, where
 power-up misses its row: 1037.4 ns before and after.
 

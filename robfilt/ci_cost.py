@@ -15,6 +15,7 @@ import tomllib
 from pathlib import Path
 
 from .bench import values
+from .records import rst_table
 
 LOCKED = ("tt", "slow_cold", "fast_hot")
 CONFIGS = ("robfilt", "crossings", "integrator")
@@ -95,8 +96,9 @@ def kept(move, bound):
 
 
 def cost_table(before, after):
-    lines = rst_header(["Configuration", "Bench", "Runs", "One run before (s)", "Total before (s)",
-                        "One run after (s)", "Total after (s)"], "12 10 8 14 14 14 14")
+    header = ["Configuration", "Bench", "Runs", "One run before (s)", "Total before (s)",
+              "One run after (s)", "Total after (s)"]
+    rows = []
     totals = [0.0, 0.0]
     for key in sorted(set(before) | set(after), key=lambda key: -sum(before.get(key, {}).values())):
         cells = [key[0], key[1]]
@@ -109,9 +111,9 @@ def cost_table(before, after):
                 cells += [f"{sum(spans) / len(spans):.0f}", f"{sum(spans):.0f}"]
             else:
                 cells += ["not run", "0"]
-        lines += rst_row(cells)
-    lines += rst_row(["all", "", "", "", f"{totals[0]:.0f}", "", f"{totals[1]:.0f}"])
-    return lines
+        rows.append(cells)
+    rows.append(["all", "", "", "", f"{totals[0]:.0f}", "", f"{totals[1]:.0f}"])
+    return rst_table(header, rows)
 
 
 def slowest(before, config, bench, count=SLOWEST):
@@ -121,8 +123,8 @@ def slowest(before, config, bench, count=SLOWEST):
 
 def figure_table(before_root, after_root, before, project):
     limits = rows(project)
-    lines = rst_header(["Bench", "Corner", "Row", "Before", "After", "Move", "Bound", "Kept"],
-                       "8 18 18 10 10 10 10 6")
+    header = ["Bench", "Corner", "Row", "Before", "After", "Move", "Bound", "Kept"]
+    table = []
     for bench in sorted(limits["robfilt"]):
         places = [("robfilt", corner) for corner in LOCKED if corner in before.get(("robfilt", bench), {})]
         places += [("crossings", corner) for corner in slowest(before, "crossings", bench)]
@@ -135,17 +137,9 @@ def figure_table(before_root, after_root, before, project):
                 move = new[figure] - old[figure]
                 tenth = abs(margin(old[figure], low, high)) / 10
                 bound = min(tenth, 0.1) if figure == "count_err_pct" else tenth
-                lines += rst_row([bench, corner, row, f"{old[figure]:.5g}", f"{new[figure]:.5g}",
-                                  f"{move:+.3g}", f"{bound:.3g}", "yes" if kept(move, bound) else "no"])
-    return lines
-
-
-def rst_header(names, widths):
-    return [".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", ""] + rst_row(names)
-
-
-def rst_row(cells):
-    return ["   * - " + str(cells[0])] + [f"     - {cell}" for cell in cells[1:]]
+                table.append([bench, corner, row, f"{old[figure]:.5g}", f"{new[figure]:.5g}",
+                              f"{move:+.3g}", f"{bound:.3g}", "yes" if kept(move, bound) else "no"])
+    return rst_table(header, table)
 
 
 def page(before_root, after_root, before_name, after_name, project="."):
