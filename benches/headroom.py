@@ -20,7 +20,7 @@ OFF_AMPS = 0.2e-6
 SHOWN = 6
 
 # the lower devices of the reference and DAC self-cascodes share their cascode's gate and work in triode
-TRIODE = {"bias_dac": {"xrm", "xfm", "xc0m", "xc1m", "xc2m", "xc3m", "xc4m", "xqm", "xbm"}}
+TRIODE = {"bias_dac": {"xrm", "xfm", "xc0m", "xc1m", "xc2m", "xc3m", "xc4m", "xqm", "xbm", "xgn", "xgpm", "xln", "xpd", "xpo"}}
 
 
 def subcircuits(paths):

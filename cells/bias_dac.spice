@@ -1,6 +1,8 @@
 .subckt bias_dac vdd vss iref code0 code1 code2 code3 code4 te vbp vbpc vbnc vbn vbx icm1 icm2 icm3 ipf
-* fixed share of the branch current, in units
-.param n0=17
+* fixed share of the g_m step, in units
+.param n0=27
+* each half of r, 3.6 kohm
+.param rl=10.3
 
 * input inverters
 xi0p code0n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,35 +35,77 @@ xbtn tep ten vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xrm rx iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
 xrc iref iref rx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
 
-* fixed cell, three fingers per unit
-xfm fx iref vss vss sky130_fd_pr__nfet_01v8 w={3*n0} l=2 nf={3*n0} ad={0.87*n0} as={0.87*n0} pd={7.74*n0} ps={7.74*n0}
-xfc vbp iref fx vss sky130_fd_pr__nfet_01v8 w={3*n0} l=0.5 nf={3*n0} ad={0.87*n0} as={0.87*n0} pd={7.74*n0} ps={7.74*n0}
+* g_m loop
+* the dac adds (n0 + code) ua to the lower copy's current and err settles where the pair's difference
+* matches it, so the copies' g_m is (n0 + code) / (10 r) whatever their mobility
+xfm fx iref vss vss sky130_fd_pr__nfet_01v8 w={n0} l=2 nf={n0} ad={0.29*n0} as={0.29*n0} pd={2.58*n0} ps={2.58*n0}
+xfc qh iref fx vss sky130_fd_pr__nfet_01v8 w={n0} l=0.5 nf={n0} ad={0.29*n0} as={0.29*n0} pd={2.58*n0} ps={2.58*n0}
 
-* weighted cells
-xc0m c0x iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
-xc0c c0d iref c0x vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
-xc0s vbp code0p c0d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weighted cells, one finger per unit, steered to vdd when off
+xc0m c0x iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc0c c0d iref c0x vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc0s qh code0p c0d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc0d vdd code0n c0d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1m c1x iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
-xc1c c1d iref c1x vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
-xc1s vbp code1p c1d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1m c1x iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xc1c c1d iref c1x vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xc1s qh code1p c1d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1d vdd code1n c1d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2m c2x iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96
-xc2c c2d iref c2x vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96
-xc2s vbp code2p c2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2m c2x iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xc2c c2d iref c2x vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xc2s qh code2p c2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc2d vdd code2n c2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc3m c3x iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92
-xc3c c3d iref c3x vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92
-xc3s vbp code3p c3d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3d vdd code3n c3d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4m c4x iref vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=48 ad=13.92 as=13.92 pd=123.84 ps=123.84
-xc4c c4d iref c4x vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=48 ad=13.92 as=13.92 pd=123.84 ps=123.84
-xc4s vbp code4p c4d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc4d vdd code4n c4d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc3m c3x iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+xc3c c3d iref c3x vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+xc3s qh code3p c3d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3d vdd code3n c3d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc4m c4x iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+xc4c c4d iref c4x vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+xc4s qh code4p c4d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc4d vdd code4n c4d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pmos source replica, so every 106 um copy carries i_b = 1.05 times the dac current
-* a plain diode: the lvt threshold is too low at ff and 85 c for a diode taken across a cascode
-xpm vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=101 l=1 ad=29.29 as=29.29 pd=202.58 ps=202.58
+* iref through r, centred on the node replica so the pair straddles the copies' own v_gs
+xgn gnx iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xgnc glo iref gnx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xgpm gpx iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xgpc gpd iref gpx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xgpd gpd gpd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+xgps ghi gpd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+xrh ghi vbn vss sky130_fd_pr__res_high_po w=1 l={rl}
+xrl vbn glo vss sky130_fd_pr__res_high_po w=1 l={rl}
+
+* replica pair, the copy device under the copy cascode
+* the upper cascode is wider because it carries the larger current
+xqh qhx ghi vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xqhc err vbnc qhx vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xql qlx glo vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xqlc qh vbnc qlx vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* the lower copy and the dac turned onto err against the upper copy
+* self-cascoded pmos mirror: the lower device shares its cascode's gate and works in triode, so the
+* diode needs no more than one v_sg and both sides see the same drain voltage
+xpd qs qh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=43.5 pd=203 ps=304.5
+xpdc qh qh qs vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.75 nf=4 ad=31.32 as=46.98 pd=219 ps=328.5
+xpo os qh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=43.5 pd=203 ps=304.5
+xpoc err qh os vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.75 nf=4 ad=31.32 as=46.98 pd=219 ps=328.5
+
+* second stage, err to vbp
+* err is a node of its own, so the cascoded mirror keeps its room where vbp sits one low v_sg under vdd.
+* the 5 kohm degeneration and cc set the loop's crossover near 2 mhz, under the vbp and vbn poles
+xcc err vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+xe vbp err es vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrs es vss vss sky130_fd_pr__res_high_po w=1 l=15
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+
+* current bound near 136 ua
+* above it the excess of ib/8 over 17 ua, mirrored eight times out of err, pulls the loop back. where
+* the copies cannot reach the asked g_m (hot, slow, low r, top codes) the loop would otherwise run on
+* into a triode state at many times the current
+xlm lmx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.25 l=1 ad=3.84 as=3.84 pd=27.08 ps=27.08
+xlmc lim vbpc lmx vdd sky130_fd_pr__pfet_01v8_lvt w=14.5 l=0.75 ad=4.2 as=4.2 pd=29.58 ps=29.58
+xln lx iref vss vss sky130_fd_pr__nfet_01v8 w=17 l=2 nf=17 ad=4.93 as=4.93 pd=43.86 ps=43.86
+xlc lim iref lx vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=17 ad=4.93 as=4.93 pd=43.86 ps=43.86
+xle lim lim vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlo err lim vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 
 * cascode bias for the pmos sources
 * the uncascoded copy feeds the diode sink, so no loop can rest at zero current
