@@ -3,6 +3,13 @@
 from robfilt import bench, measure
 
 
+def spares(code):
+    """Codes left below and above the trimmed code."""
+    if code not in bench.CODES:
+        raise ValueError(f"code {code!r} is not a trim code")
+    return code - bench.CODES[0], bench.CODES[-1] - code
+
+
 def main():
     sweep = bench.code_sweep()
     code, cutoffs = bench.trim(sweep)
@@ -14,6 +21,10 @@ def main():
     print(f"step_pct = {bench.largest_step_pct(cutoffs):.3f}")
     print(f"code0_ratio = {cutoffs[0] / cutoffs[code]:.4f}")
     print(f"code31_ratio = {cutoffs[31] / cutoffs[code]:.4f}")
+    low, high = spares(code)
+    print(f"spare_low = {low}")
+    print(f"spare_high = {high}")
+    print(f"spare_min = {min(low, high)}")
     for each in sorted(cutoffs):
         print(f"* code {each:2d}: {cutoffs[each] / 1e6:.3f} MHz")
 

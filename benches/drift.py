@@ -1,0 +1,77 @@
+"""drift: trim at 27 C and 1.8 V on the corner's process and passives, then read the cutoff at that
+code at the corner's own temperature and supply."""
+
+import numpy as np
+
+from robfilt import bench, measure
+
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+
+
+def drift_pct(cutoff, trim_cutoff):
+    if not trim_cutoff > 0:
+        raise ValueError(f"trim cutoff {trim_cutoff!r} is not positive")
+    return (cutoff / trim_cutoff - 1) * 100
+
+
+def trim_sweep(codes, stem):
+    """AC response at each code at the trim temperature and supply. Returns {code: (freq, gain_db)}.
+
+    alterparam and reset rebuild the circuit from the deck, which brings back the header's
+    temperature and the run's solver options, so both are set again after the reset.
+    """
+    control = [f"alterparam vdd={TRIM_VDD}", "reset", f"option klu noopiter temp={TRIM_TEMP}"]
+    for code in codes:
+        control += [f"alter vcode{bit} dc={TRIM_VDD if code >> bit & 1 else 0}" for bit in range(5)]
+        control += ["ac dec 100 1meg 1g", f"wrdata code{code}.txt v(outp)-v(outn)", "destroy all"]
+    bench.run(stem, bench.surroundings(), "\n".join(control))
+    sweep = {}
+    for code in codes:
+        freq, real, imag = measure.read_wrdata(bench.folder() / f"code{code}.txt", 3)
+        sweep[code] = freq, 20 * np.log10(np.hypot(real, imag))
+    return sweep
+
+
+def trim_search(stride=4):
+    """bench.trim_search at the trim conditions: a coarse and a fine sweep while the cutoff rises
+    with the code, every code as soon as either sweep finds it not rising."""
+    coarse = sorted(set(bench.CODES[::stride]) | {bench.CODES[-1]})
+    sweep = trim_sweep(coarse, "trim_coarse")
+    cutoffs = bench.trim(sweep)[1]
+    if bench.rising(cutoffs):
+        below = [code for code in coarse if cutoffs[code] <= bench.TARGET_HZ]
+        above = [code for code in coarse if cutoffs[code] > bench.TARGET_HZ]
+        fine = list(range(below[-1] + 1, above[0])) if below and above else []
+    else:
+        fine = [code for code in bench.CODES if code not in sweep]
+    if fine:
+        sweep.update(trim_sweep(fine, "trim_fine"))
+        cutoffs = bench.trim(sweep)[1]
+        if not bench.rising(cutoffs) and len(sweep) < len(bench.CODES):
+            sweep.update(trim_sweep([code for code in bench.CODES if code not in sweep], "trim_rest"))
+    return bench.trim(sweep)
+
+
+def read_cutoff(code):
+    """Cutoff at the code, with the code pins and everything else at the corner's own supply and temperature."""
+    bench.run("read", bench.surroundings(code), "ac dec 100 1meg 1g\nwrdata read.txt v(outp)-v(outn)")
+    freq, real, imag = measure.read_wrdata(bench.folder() / "read.txt", 3)
+    return measure.cutoff(freq, 20 * np.log10(np.hypot(real, imag)))
+
+
+def main():
+    code, cutoffs = trim_search()
+    cutoff = read_cutoff(code)
+    print(f"code = {code}")
+    print(f"trim_cutoff_mhz = {cutoffs[code] / 1e6:.4f}")
+    print(f"cutoff_mhz = {cutoff / 1e6:.4f}")
+    print(f"drift_pct = {drift_pct(cutoff, cutoffs[code]):.3f}")
+    print(f"* trim at {TRIM_TEMP} C and {TRIM_VDD} V, read at {bench.setting('SIGNOFF_TEMP')} C "
+          f"and {bench.vdd()} V")
+    for each in sorted(cutoffs):
+        print(f"* trim code {each:2d}: {cutoffs[each] / 1e6:.3f} MHz")
+
+
+if __name__ == "__main__":
+    bench.guard(main, "drift")
