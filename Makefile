@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 COSIM_SRC  := rtl/cutoff_counter_cosim.sv rtl/cutoff_counter.sv
 
-.PHONY: all cosim sim test signoff devices logic mismatch records limiter thd-sweep layout layout-png flow ci-cost clean
+.PHONY: all cosim sim test signoff devices logic mismatch records limiter trim-count thd-sweep layout layout-png flow ci-cost clean
 
 all: cosim
 
@@ -73,6 +73,22 @@ limiter: cosim layout
 	$(SIGNOFF) sim $(CONFIG) limiter --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out $(LIMITER)/corners
 	$(SIGNOFF) sim signoff/crossings.toml limiter --samples 0 -j 2 --out $(LIMITER)/crossings
 	$(PYTHON) -m robfilt.limiter_page $(LIMITER) doc/limiter.rst "make limiter" "$$(git rev-parse --short HEAD)"
+
+# the count at 27 C and 1.8 V, as the tester trims, at tt and at ss and ff with low and high passives;
+# each run takes minutes, and the target is not in CI
+TRIM_COUNT := build/trim_count
+TRIM_COUNT_TT := $(SIGNOFF) sim $(CONFIG) count --corner tt --samples 0 -j 2 --out $(TRIM_COUNT)/tt
+TRIM_COUNT_CROSSINGS := $(SIGNOFF) sim signoff/crossings.toml count \
+	--corner ss_1v62_m40_low,ss_1v62_m40_high,ff_1v62_m40_low,ff_1v62_m40_high \
+	--at temp=27 --at vdd=1.8 --samples 0 -j 2 --out $(TRIM_COUNT)/crossings
+trim-count: cosim layout
+	rm -rf $(TRIM_COUNT)
+	mkdir -p $(TRIM_COUNT)
+	@# signoff sim exits 1 when a run misses a row; robfilt.trim_count fails unless every corner gave its figures
+	$(TRIM_COUNT_TT) > $(TRIM_COUNT)/tt.log 2>&1; echo "signoff sim exit $$?" >> $(TRIM_COUNT)/tt.log
+	$(TRIM_COUNT_CROSSINGS) > $(TRIM_COUNT)/crossings.log 2>&1; echo "signoff sim exit $$?" >> $(TRIM_COUNT)/crossings.log
+	$(PYTHON) -m robfilt.trim_count $(TRIM_COUNT) doc/trim_count.rst "$$(git rev-parse --short HEAD)" \
+		"$(TRIM_COUNT_TT)" "$(TRIM_COUNT_CROSSINGS)"
 
 # the model's THD against I_B, about 15 seconds on one core
 thd-sweep:
