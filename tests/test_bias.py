@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from benches import bias
+
+NETLIST = """\
+.subckt other a b
+r1 a b 1k
+.ends
+.subckt bias_dac vdd vss vbp
++ err
+.param n0=27
+xcc err vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+xe vbp err es vss sky130_fd_pr__nfet_01v8 w=8 l=1
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1
+.ends bias_dac
+"""
+
+
+def single_pole(freq, dc_gain, pole, extra=()):
+    s = 1j * freq
+    gain = dc_gain / (1 + s / pole)
+    for each in extra:
+        gain = gain / (1 + s / each)
+    return freq, gain.real, gain.imag
+
+
+def test_subcircuit_keeps_continuations_and_stops_at_its_ends():
+    lines = bias.subcircuit(NETLIST, "bias_dac")
+    assert lines[0] == ".subckt bias_dac vdd vss vbp"
+    assert lines[1] == "+ err"
+    assert lines[-1] == ".ends bias_dac"
+    assert len(lines) == 7
+
+
+def test_subcircuit_missing_or_unterminated():
+    with pytest.raises(ValueError):
+        bias.subcircuit(NETLIST, "nothing")
+    with pytest.raises(ValueError):
+        bias.subcircuit(".subckt bias_dac a\nr1 a 0 1k\n", "bias_dac")
+
+
+def test_open_loop_renames_the_cell_and_feeds_the_gate_from_its_old_net():
+    text, gate = bias.open_loop(NETLIST)
+    lines = text.splitlines()
+    assert gate == "err"
+    assert lines[0] == ".subckt bias_dac_open vdd vss vbp"
+    assert "xe vbp xe_gate es vss sky130_fd_pr__nfet_01v8 w=8 l=1" in lines
+    assert lines[lines.index("xe vbp xe_gate es vss sky130_fd_pr__nfet_01v8 w=8 l=1") + 1] == \
+        "vinj xe_gate err dc 0 ac 1"
+    assert "xcc err vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50" in lines
+    assert "r1 a b 1k" not in text
+
+
+def test_open_loop_needs_exactly_one_single_line_device():
+    with pytest.raises(ValueError):
+        bias.open_loop(NETLIST, device="xq")
+    doubled = NETLIST.replace("xbp vbp", "xe vbp")
+    with pytest.raises(ValueError):
+        bias.open_loop(doubled)
+    split = NETLIST.replace("es vss sky130_fd_pr__nfet_01v8 w=8 l=1", "es vss\n+ sky130_fd_pr__nfet_01v8 w=8 l=1")
+    with pytest.raises(ValueError):
+        bias.open_loop(split)
+
+
+def test_two_pole_loop_margin_and_crossover():
+    freq = np.logspace(1, 9, 801)
+    # 1000 with poles at 1 kHz and 1 MHz crosses near 1 MHz with about 52 degrees
+    found = bias.loop_crossings(*single_pole(freq, 1000.0, 1e3, (1e6,)))
+    assert len(found) == 1
+    at, margin = found[0]
+    a, b = 1e3 ** 2, 1e6 ** 2
+    exact_at = np.sqrt(max(np.roots([1 / (a * b), 1 / a + 1 / b, 1 - 1000.0 ** 2]).real))
+    assert at == pytest.approx(exact_at, rel=2e-3)
+    exact_margin = 180 - np.degrees(np.arctan(at / 1e3) + np.arctan(at / 1e6))
+    assert margin == pytest.approx(exact_margin, abs=0.2)
+
+
+def test_three_poles_give_a_negative_margin():
+    freq = np.logspace(1, 9, 801)
+    (at, margin), = bias.loop_crossings(*single_pole(freq, 1e4, 1e3, (1e5, 2e5)))
+    assert margin < 0
+    assert 1e5 < at < 1e6
+
+
+def test_every_crossing_is_listed():
+    freq = np.logspace(1, 9, 801)
+    _, real, imag = single_pole(freq, 10.0, 1e4)
+    # down through unity near 100 kHz, up again past the zeros, down past the last poles
+    gain = (real + 1j * imag) * (1 + 1j * freq / 2e5) ** 2 / (1 + 1j * freq / 2e6) ** 2 / (1 + 1j * freq / 1e7) ** 2
+    found = bias.loop_crossings(freq, gain.real, gain.imag)
+    assert len(found) == 3
+    assert [at for at, _ in found] == sorted(at for at, _ in found)
+
+
+def test_loop_gain_must_start_as_negative_feedback_and_cross():
+    freq = np.logspace(1, 9, 801)
+    _, real, imag = single_pole(freq, 1000.0, 1e3)
+    with pytest.raises(ValueError):
+        bias.loop_crossings(freq, -real, -imag)
+    _, real, imag = single_pole(freq, 0.5, 1e3)
+    with pytest.raises(ValueError):
+        bias.loop_crossings(freq, real, imag)
+
+
+def test_drift_takes_the_largest_change_either_way():
+    reference = {0: 2.0, 16: 4.0, 31: 5.0}
+    hot = {0: 2.02, 16: 3.9, 31: 5.0}
+    assert bias.drift_pct(hot, reference) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        bias.drift_pct({0: 2.0}, reference)
+    with pytest.raises(ValueError):
+        bias.drift_pct({}, {})
+
+
+def test_header_temperature_is_replaced_once():
+    header = ".include models.spice\n.option seed=1\n.temp -40\n.param vdd=1.62\n"
+    assert bias.at_temperature(header, 27) == ".include models.spice\n.option seed=1\n.temp 27\n.param vdd=1.62\n"
+    with pytest.raises(ValueError):
+        bias.at_temperature(".param vdd=1.8\n", 27)
+    with pytest.raises(ValueError):
+        bias.at_temperature(".temp 27\n.temp 85\n", 27)
