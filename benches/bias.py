@@ -14,14 +14,22 @@ from robfilt import bench, measure
 
 CELL = "bias_dac"
 OPEN_CELL = "bias_dac_open"
-BREAK_DEVICE = "xe"
+# the loop is broken where vbn feeds the resistor string and the temperature share. vbn comes from
+# a diode and those pins draw next to nothing, so the voltage injection reads the loop as it is
+BREAK_PINS = {"xrh": "vbn", "xrl": "vbn", "xtcm": "vbn"}
+BREAK_NET = "vbn_fwd"
+# above the current bound the limiter's own loop takes over, broken at its output mirror's gate
+LIMIT_PINS = {"xlo": "lim"}
+LIMIT_NET = "lim_fwd"
+LIMIT_CELL = "bias_dac_limit"
 CODES = (0, 16, 31)
 REFERENCE_TEMP = 27
 IREF = 10e-6
 PROBE = "@m.xprobe.msky130_fd_pr__nfet_01v8_lvt"
 MIRROR_HIGH = "@m.xbias.xgps.msky130_fd_pr__pfet_01v8"
 MIRROR_LOW = "@m.xbias.xgnc.msky130_fd_pr__nfet_01v8"
-NODE_REPLICA = "@m.xbias.xnm.msky130_fd_pr__pfet_01v8_lvt"
+# the node replica runs at twice I_B
+NODE_REPLICA = "0.5 * @m.xbias.xnm.msky130_fd_pr__pfet_01v8_lvt"
 BAND = 0.02
 RAMPS = {"fast": (100e-9, 3e-6, 2e-9), "slow": (10e-6, 15e-6, 20e-9)}
 
@@ -47,31 +55,39 @@ def subcircuit(text, name):
     raise ValueError(f"no complete subcircuit {name} in the netlist")
 
 
-def open_loop(text, name=CELL, device=BREAK_DEVICE, opened=OPEN_CELL):
-    """A copy of the subcircuit named opened, with the gate of device on its own net fed from the old one.
+def open_loop(text, name=CELL, pins=BREAK_PINS, opened=OPEN_CELL, net=BREAK_NET):
+    """A copy of the subcircuit named opened, with the named net of each listed device moved to net.
 
-    The new net is named after the device (xe_gate), and a source vinj with ac 1 joins it to the
-    old gate net, positive side on the gate. Raises ValueError unless device appears exactly once
-    as a single-line instance.
+    A source vinj with ac 1 joins net to the old one, positive side on net. Raises ValueError
+    unless each device appears exactly once as a single-line instance with the old net among its
+    pins, and unless the devices name one old net.
     """
     lines = subcircuit(text, name)
     header = lines[0].split()
     lines[0] = " ".join([header[0], opened] + header[2:])
-    found = [index for index, line in enumerate(lines)
-             if line.split() and line.split()[0].lower() == device]
-    if len(found) != 1:
-        raise ValueError(f"{name} has {len(found)} instances named {device}")
-    index = found[0]
-    if index + 1 < len(lines) and lines[index + 1].startswith("+"):
-        raise ValueError(f"{device} spans more than one line")
-    words = lines[index].split()
-    if len(words) < 6:
-        raise ValueError(f"{device} has too few pins")
-    gate = words[2]
-    words[2] = f"{device}_gate"
-    lines[index] = " ".join(words)
-    lines.insert(index + 1, f"vinj {device}_gate {gate} dc 0 ac 1")
-    return "\n".join(lines) + "\n", gate
+    olds = set(pins.values())
+    if len(olds) != 1:
+        raise ValueError("the broken pins must share one net")
+    old = olds.pop()
+    last = 0
+    for device in pins:
+        found = [index for index, line in enumerate(lines)
+                 if line.split() and line.split()[0].lower() == device]
+        if len(found) != 1:
+            raise ValueError(f"{name} has {len(found)} instances named {device}")
+        index = found[0]
+        if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            raise ValueError(f"{device} spans more than one line")
+        words = lines[index].split()
+        nodes = [position for position, word in enumerate(words[1:], 1) if "=" not in word][:-1]
+        hits = [position for position in nodes if words[position] == old]
+        if len(hits) != 1:
+            raise ValueError(f"{device} has {len(hits)} pins on {old}")
+        words[hits[0]] = net
+        lines[index] = " ".join(words)
+        last = max(last, index)
+    lines.insert(last + 1, f"vinj {net} {old} dc 0 ac 1")
+    return "\n".join(lines) + "\n", old
 
 
 def loop_crossings(freq, real, imag):
@@ -199,23 +215,42 @@ def gm_r():
     return results
 
 
-def loop_gain():
-    cell, _ = open_loop(open(bench.setting("SIGNOFF_NETLIST")).read())
-    path = bench.folder() / f"{OPEN_CELL}.spice"
+def loop_response(pins, net, opened, stem):
+    """Loop gain at each code, broken at pins; {code: (freq, real, imag)}."""
+    cell, old = open_loop(open(bench.setting("SIGNOFF_NETLIST")).read(), pins=pins, opened=opened, net=net)
+
+    # a port of the cell keeps its own name in the deck, an inner net is reached through xbias
+    ports = cell.splitlines()[0].split()[2:]
+    back = old if old in ports else f"xbias.{old}"
+    forward = net if net in ports else f"xbias.{net}"
+    path = bench.folder() / f"{opened}.spice"
     path.write_text(cell)
     level = bench.vdd()
     control = []
     for code in CODES:
         control += code_alters(code, level)
-        control += ["ac dec 50 1k 1g",
-                    f"wrdata loop{code}.txt -v(xbias.err)/v(xbias.{BREAK_DEVICE}_gate)", "destroy all"]
-    body = deck(OPEN_CELL, f"vdd vdd 0 dc {level}") + f"\n.include {path}"
-    bench.run("bias_loop", body, "\n".join(control))
-    margins = {}
-    for code in CODES:
-        freq, real, imag = measure.read_wrdata(bench.folder() / f"loop{code}.txt", 3)
-        margins[code] = loop_crossings(freq, real, imag)
-    return margins
+        control += ["ac dec 50 1k 1g", f"wrdata {stem}{code}.txt -v({back})/v({forward})", "destroy all"]
+    body = deck(opened, f"vdd vdd 0 dc {level}") + f"\n.include {path}"
+    bench.run(f"bias_{stem}", body, "\n".join(control))
+    return {code: measure.read_wrdata(bench.folder() / f"{stem}{code}.txt", 3) for code in CODES}
+
+
+def active_loop(responses):
+    """Name and crossings of the loop whose gain exceeds one at the lowest frequency.
+
+    Below the bound only the g_m loop has gain and the limiter is off; above it the limiter holds
+    the current and the g_m loop's gain falls under one. Raises ValueError if neither or both do.
+    """
+    active = [name for name, (freq, real, imag) in responses.items() if abs(real[0] + 1j * imag[0]) > 1]
+    if len(active) != 1:
+        raise ValueError(f"{len(active)} loops have gain at the lowest frequency")
+    return active[0], loop_crossings(*responses[active[0]])
+
+
+def loop_gain():
+    loops = {"gm": loop_response(BREAK_PINS, BREAK_NET, OPEN_CELL, "loop"),
+             "limit": loop_response(LIMIT_PINS, LIMIT_NET, LIMIT_CELL, "limit")}
+    return {code: active_loop({name: found[code] for name, found in loops.items()}) for code in CODES}
 
 
 def startup(operating):
@@ -241,7 +276,7 @@ def main():
     operating = results["own", bench.MID_CODE]["idd"]
 
     margins = loop_gain()
-    worst_code, (ugf, pm) = min(((code, crossing) for code in CODES for crossing in margins[code]),
+    worst_code, (ugf, pm) = min(((code, crossing) for code in CODES for crossing in margins[code][1]),
                                 key=lambda each: each[1][1])
     starts = startup(operating)
 
@@ -254,14 +289,15 @@ def main():
     print(f"pm_deg = {pm:.2f}")
     print(f"ugf_mhz = {ugf / 1e6:.4g}")
     print(f"pm_code = {worst_code}")
-    print(f"crossings_max = {max(len(each) for each in margins.values())}")
+    print(f"crossings_max = {max(len(each[1]) for each in margins.values())}")
     for code in CODES:
-        if len(margins[code]) > 1:
-            print(f"* code {code}: the loop gain crosses unity {len(margins[code])} times, pm_deg takes the worst")
+        if len(margins[code][1]) > 1:
+            print(f"* code {code}: the loop gain crosses unity {len(margins[code][1])} times, pm_deg takes the worst")
     for code in CODES:
-        listed = ", ".join(f"{at / 1e6:.3g} MHz at {margin:.1f} deg" for at, margin in margins[code])
+        loop, crossings = margins[code]
+        listed = ", ".join(f"{at / 1e6:.3g} MHz at {margin:.1f} deg" for at, margin in crossings)
         print(f"* code {code}: gm R {own[code]:.4f} (27 C: {reference[code]:.4f}), "
-              f"ib {results['own', code]['ib'] * 1e6:.2f} uA, loop crossings {listed}")
+              f"ib {results['own', code]['ib'] * 1e6:.2f} uA, {loop} loop crossings {listed}")
     print(f"startup_fast_ns = {starts['fast'][0] * 1e9:.1f}")
     print(f"startup_slow_us = {starts['slow'][0] * 1e6:.3f}")
     print(f"idle_ma = {operating * 1e3:.4f}")

@@ -37,36 +37,36 @@ xrc iref iref rx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=2
 
 * g_m loop
 * the dac sinks (n0 + code) ua beside the lower copy against the upper copy's mirrored current, and
-* err settles where the pair's difference matches it, so the copies' g_m is (n0 + code) / (10 r)
+* vbp settles where the pair's difference matches it, so the copies' g_m is (n0 + code) / (10 r)
 * whatever their mobility
 xfm fx iref vss vss sky130_fd_pr__nfet_01v8 w={n0} l=2 nf={n0} ad={0.29*n0} as={0.29*n0} pd={2.58*n0} ps={2.58*n0}
-xfc err iref fx vss sky130_fd_pr__nfet_01v8 w={n0} l=0.5 nf={n0} ad={0.29*n0} as={0.29*n0} pd={2.58*n0} ps={2.58*n0}
+xfc vbp iref fx vss sky130_fd_pr__nfet_01v8 w={n0} l=0.5 nf={n0} ad={0.29*n0} as={0.29*n0} pd={2.58*n0} ps={2.58*n0}
 
 * share rising with temperature
 * i_b/16 from the node replica's density joins the dac. at a held g_m, i_b rises about 0.5%/k, so
-* this share lifts g_m against r's own +0.05%/k. it needs no cascode, since err barely moves
-xtcm err vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* this share lifts g_m against r's own +0.05%/k. it needs no cascode, since vbp moves little
+xtcm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * weighted cells, one finger per unit, steered to vdd when off
 xc0m c0x iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc0c c0d iref c0x vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc0s err code0p c0d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc0s vbp code0p c0d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc0d vdd code0n c0d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1m c1x iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xc1c c1d iref c1x vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xc1s err code1p c1d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1s vbp code1p c1d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1d vdd code1n c1d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc2m c2x iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 xc2c c2d iref c2x vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-xc2s err code2p c2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2s vbp code2p c2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc2d vdd code2n c2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc3m c3x iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
 xc3c c3d iref c3x vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-xc3s err code3p c3d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3s vbp code3p c3d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc3d vdd code3n c3d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc4m c4x iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 xc4c c4d iref c4x vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-xc4s err code4p c4d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc4s vbp code4p c4d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc4d vdd code4n c4d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * iref through r, centred on the node replica so the pair straddles the copies' own v_gs
@@ -84,28 +84,21 @@ xrl vbn glo vss sky130_fd_pr__res_high_po w=1 l={rl}
 xqh qhx ghi vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xqhc qh vbnc qhx vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xql qlx glo vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xqlc err vbnc qlx vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqlc vbp vbnc qlx vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* the upper copy's current turned onto err
+* the upper copy's current turned onto vbp
+* vbp is the loop's one high-impedance node. the filter's gates and xcv on it set the dominant pole
+* under the vbn pole, which carries the leads' gates
+xcv vdd vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4
 * self-cascoded pmos mirror: the lower device shares its cascode's gate and works in triode, so the
 * diode needs no more than one v_sg and both sides see the same drain voltage
 xpd qs qh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=43.5 pd=203 ps=304.5
 xpdc qh qh qs vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.75 nf=4 ad=31.32 as=46.98 pd=219 ps=328.5
 xpo os qh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=43.5 pd=203 ps=304.5
-xpoc err qh os vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.75 nf=4 ad=31.32 as=46.98 pd=219 ps=328.5
-
-* second stage, err to vbp
-* a pmos stage from vdd keeps err one v_sg under vdd, level with qh at every supply, so both sides
-* of the mirror see the same drain voltage. the 2 kohm degeneration and cc set the crossover
-xcc vdd err sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-xrs vdd es vss sky130_fd_pr__res_high_po w=1 l=6
-xe en err es vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-xen en en vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn vbp en vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+xpoc vbp qh os vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.75 nf=4 ad=31.32 as=46.98 pd=219 ps=328.5
 
 * current bound near 128 ua
-* above it the excess of ib/8 over 16 ua, mirrored eight times onto qh, pulls the loop back. where
+* above it the excess of ib/8 over 16 ua, mirrored sixteen times onto qh, pulls the loop back. where
 * the copies cannot reach the asked g_m (hot, slow, low r, top codes) the loop would otherwise run on
 * into a triode state at many times the current
 xlm lmx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.25 l=1 ad=3.84 as=3.84 pd=27.08 ps=27.08
@@ -126,11 +119,14 @@ xbd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=1 ad=1.28 as=1.28 pd=9
 xbm bx iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
 xbc vbpc iref bx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
 
-* integrating node replica at ib
-xnm ns vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=106 l=1 ad=30.74 as=30.74 pd=212.58 ps=212.58
-xnc vbn vbpc ns vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=0.75 nf=2 ad=16.82 as=19.62 pd=117.5 ps=140.6
+* integrating node replica at 2 ib
+* twice the node, so vbn, which carries the leads' gates, sits at a pole twice as high
+xnm ns vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=212 l=1 nf=2 ad=30.74 as=61.48 pd=213.2 ps=426.3
+xnc vbn vbpc ns vdd sky130_fd_pr__pfet_01v8_lvt w=232 l=0.75 nf=4 ad=33.64 as=39.24 pd=235 ps=281.2
 xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnd2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd3 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd4 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nmos cascode bias at ib/4
 * xkd sets the copies' drains: at 85 c and code 31 they need about 0.37 v

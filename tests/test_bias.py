@@ -8,11 +8,12 @@ NETLIST = """\
 r1 a b 1k
 .ends
 .subckt bias_dac vdd vss vbp
-+ err
-.param n0=27
-xcc err vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-xe vbp err es vss sky130_fd_pr__nfet_01v8 w=8 l=1
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1
++ vbn
+.param rl=10.3
+xrh ghi vbn vss sky130_fd_pr__res_high_po w=1 l={rl}
+xrl vbn glo vss sky130_fd_pr__res_high_po w=1 l={rl}
+xtcm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
+xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2
 .ends bias_dac
 """
 
@@ -28,9 +29,9 @@ def single_pole(freq, dc_gain, pole, extra=()):
 def test_subcircuit_keeps_continuations_and_stops_at_its_ends():
     lines = bias.subcircuit(NETLIST, "bias_dac")
     assert lines[0] == ".subckt bias_dac vdd vss vbp"
-    assert lines[1] == "+ err"
+    assert lines[1] == "+ vbn"
     assert lines[-1] == ".ends bias_dac"
-    assert len(lines) == 7
+    assert len(lines) == 8
 
 
 def test_subcircuit_missing_or_unterminated():
@@ -40,27 +41,33 @@ def test_subcircuit_missing_or_unterminated():
         bias.subcircuit(".subckt bias_dac a\nr1 a 0 1k\n", "bias_dac")
 
 
-def test_open_loop_renames_the_cell_and_feeds_the_gate_from_its_old_net():
-    text, gate = bias.open_loop(NETLIST)
+def test_open_loop_moves_only_the_listed_pins_and_feeds_them_from_the_old_net():
+    text, old = bias.open_loop(NETLIST)
     lines = text.splitlines()
-    assert gate == "err"
+    assert old == "vbn"
     assert lines[0] == ".subckt bias_dac_open vdd vss vbp"
-    assert "xe vbp xe_gate es vss sky130_fd_pr__nfet_01v8 w=8 l=1" in lines
-    assert lines[lines.index("xe vbp xe_gate es vss sky130_fd_pr__nfet_01v8 w=8 l=1") + 1] == \
-        "vinj xe_gate err dc 0 ac 1"
-    assert "xcc err vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50" in lines
+    assert "xrh ghi vbn_fwd vss sky130_fd_pr__res_high_po w=1 l={rl}" in lines
+    assert "xrl vbn_fwd glo vss sky130_fd_pr__res_high_po w=1 l={rl}" in lines
+    assert "xtcm vbp vbn_fwd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2" in lines
+    assert "xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2" in lines
+    assert lines[lines.index("xtcm vbp vbn_fwd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2") + 1] == \
+        "vinj vbn_fwd vbn dc 0 ac 1"
     assert "r1 a b 1k" not in text
 
 
-def test_open_loop_needs_exactly_one_single_line_device():
+def test_open_loop_needs_exactly_one_single_line_device_with_one_pin_on_the_net():
     with pytest.raises(ValueError):
-        bias.open_loop(NETLIST, device="xq")
-    doubled = NETLIST.replace("xbp vbp", "xe vbp")
+        bias.open_loop(NETLIST, pins={"xq": "vbn"})
+    doubled = NETLIST.replace("xnd1 vbn", "xrh vbn")
     with pytest.raises(ValueError):
         bias.open_loop(doubled)
-    split = NETLIST.replace("es vss sky130_fd_pr__nfet_01v8 w=8 l=1", "es vss\n+ sky130_fd_pr__nfet_01v8 w=8 l=1")
+    split = NETLIST.replace("vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2", "vss vss\n+ sky130_fd_pr__nfet_01v8_lvt w=1 l=2")
     with pytest.raises(ValueError):
         bias.open_loop(split)
+    with pytest.raises(ValueError):
+        bias.open_loop(NETLIST, pins={"xrh": "vbn", "xnd1": "vbn"})
+    with pytest.raises(ValueError):
+        bias.open_loop(NETLIST, pins={"xrh": "vbn", "xrl": "glo"})
 
 
 def test_two_pole_loop_margin_and_crossover():
