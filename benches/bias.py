@@ -18,9 +18,11 @@ OPEN_CELL = "bias_dac_open"
 # a diode and those pins draw next to nothing, so the voltage injection reads the loop as it is
 BREAK_PINS = {"xrh": "vbn", "xrl": "vbn", "xtcm": "vbn"}
 BREAK_NET = "vbn_fwd"
-# above the current bound the limiter's own loop takes over, broken at its output mirror's gate
-LIMIT_PINS = {"xlo": "lim"}
-LIMIT_NET = "lim_fwd"
+# above the current bound the limiter's own loop takes over. it is broken by current injection
+# where the cascoded copy feeds the limiter's diode, a high impedance into a low one; a voltage
+# injection at the diode reads the ratio of the two nodes' capacitances above about 30 MHz
+LIMIT_PINS = {"xlmc": "lim"}
+LIMIT_NET = "lim_src"
 LIMIT_CELL = "bias_dac_limit"
 CODES = (0, 16, 31)
 REFERENCE_TEMP = 27
@@ -215,21 +217,29 @@ def gm_r():
     return results
 
 
-def loop_response(pins, net, opened, stem):
-    """Loop gain at each code, broken at pins; {code: (freq, real, imag)}."""
+def loop_response(pins, net, opened, stem, current=False):
+    """Loop gain at each code, broken at pins; {code: (freq, real, imag)}.
+
+    A voltage break feeds the moved pins from the old net through vinj and reads -v(old)/v(net).
+    A current break joins net to the old one through a 0 V source and injects 1 A (ac) into the
+    old net, which holds the load; the loop returns -i / (i + 1) of it through the source.
+    """
     cell, old = open_loop(open(bench.setting("SIGNOFF_NETLIST")).read(), pins=pins, opened=opened, net=net)
+    if current:
+        cell = cell.replace(f"vinj {net} {old} dc 0 ac 1", f"vret {net} {old} dc 0\niinj 0 {old} dc 0 ac 1")
 
     # a port of the cell keeps its own name in the deck, an inner net is reached through xbias
     ports = cell.splitlines()[0].split()[2:]
     back = old if old in ports else f"xbias.{old}"
     forward = net if net in ports else f"xbias.{net}"
+    gain = "-v.xbias.vret#branch/(v.xbias.vret#branch+1)" if current else f"-v({back})/v({forward})"
     path = bench.folder() / f"{opened}.spice"
     path.write_text(cell)
     level = bench.vdd()
     control = []
     for code in CODES:
         control += code_alters(code, level)
-        control += ["ac dec 50 1k 1g", f"wrdata {stem}{code}.txt -v({back})/v({forward})", "destroy all"]
+        control += ["ac dec 50 1k 1g", f"wrdata {stem}{code}.txt {gain}", "destroy all"]
     body = deck(opened, f"vdd vdd 0 dc {level}") + f"\n.include {path}"
     bench.run(f"bias_{stem}", body, "\n".join(control))
     return {code: measure.read_wrdata(bench.folder() / f"{stem}{code}.txt", 3) for code in CODES}
@@ -249,7 +259,7 @@ def active_loop(responses):
 
 def loop_gain():
     loops = {"gm": loop_response(BREAK_PINS, BREAK_NET, OPEN_CELL, "loop"),
-             "limit": loop_response(LIMIT_PINS, LIMIT_NET, LIMIT_CELL, "limit")}
+             "limit": loop_response(LIMIT_PINS, LIMIT_NET, LIMIT_CELL, "limit", current=True)}
     return {code: active_loop({name: found[code] for name, found in loops.items()}) for code in CODES}
 
 

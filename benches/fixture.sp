@@ -5,7 +5,9 @@
 .param supply_start=1
 vdd vdd 0 pwl(0 {vdd*supply_start} 100n {vdd})
 vss vss 0 0
-iref vdd iref 10u
+* a bench may move the reference (iref_ua) to show the trim against it
+.param iref_ua=10
+iref vdd iref {iref_ua*1u}
 
 * code and te through 1 kohm
 vcode0 code0_drv 0 {vdd*(code-2*floor(code/2))}

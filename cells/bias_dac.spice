@@ -89,7 +89,7 @@ xqlc vbp vbnc qlx vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=1
 * the upper copy's current turned onto vbp
 * vbp is the loop's one high-impedance node. the filter's gates and xcv on it set the dominant pole
 * under the vbn pole, which carries the leads' gates
-xcv vdd vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4
+xcv vdd vbp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * self-cascoded pmos mirror: the lower device shares its cascode's gate and works in triode, so the
 * diode needs no more than one v_sg and both sides see the same drain voltage
 xpd qs qh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=43.5 pd=203 ps=304.5
@@ -98,7 +98,7 @@ xpo os qh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=43.5 pd=20
 xpoc vbp qh os vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.75 nf=4 ad=31.32 as=46.98 pd=219 ps=328.5
 
 * current bound near 128 ua
-* above it the excess of ib/8 over 16 ua, mirrored sixteen times onto qh, pulls the loop back. where
+* above it the excess of ib/8 over 16 ua, mirrored twelve times onto qh, pulls the loop back. where
 * the copies cannot reach the asked g_m (hot, slow, low r, top codes) the loop would otherwise run on
 * into a triode state at many times the current
 xlm lmx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.25 l=1 ad=3.84 as=3.84 pd=27.08 ps=27.08
@@ -106,7 +106,7 @@ xlmc lim vbpc lmx vdd sky130_fd_pr__pfet_01v8_lvt w=14.5 l=0.75 ad=4.2 as=4.2 pd
 xln lx iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 xlc lim iref lx vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 xle lim lim vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlo qh lim vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+xlo qh lim vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96
 
 * cascode bias for the pmos sources
 * the uncascoded copy feeds the diode sink, so no loop can rest at zero current

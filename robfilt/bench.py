@@ -53,6 +53,12 @@ def top_level():
     return path
 
 
+def reference_override():
+    """The header's iref_ua again, after the fixture, whose own default would otherwise win."""
+    found = re.findall(r"(?m)^\.param\s+iref_ua\s*=\s*(\S+)", Path(setting("SIGNOFF_HEADER")).read_text())
+    return [f".param iref_ua={found[-1]}"] if found else []
+
+
 def surroundings(code=MID_CODE, te="dc 0", source="iin iinn iinp dc 0 ac 1"):
     """The filter in its bench fixture at a code, with a test-enable source and an input source."""
     return "\n".join([
@@ -60,6 +66,7 @@ def surroundings(code=MID_CODE, te="dc 0", source="iin iinn iinp dc 0 ac 1"):
         f".include {setting('SIGNOFF_NETLIST')}",
         f".include {top_level()}",
         f".include {ROOT / 'benches' / 'fixture.sp'}",
+        *reference_override(),
         f".param code={code}",
         f"vte te_drv 0 {te}",
         source,
