@@ -5,9 +5,9 @@ import numpy as np
 from robfilt import bench, measure
 
 # f_c / (f_osc x 3.2 us) of one trimmed typical run, used unchanged at every corner:
-# signoff sim signoff/robfilt.toml count --corner tt --samples 0, code 14,
-# f_c 79.431 MHz, f_osc 58.452 MHz
-K_MHZ_PER_COUNT = 0.42466
+# signoff sim signoff/robfilt.toml count --corner tt --samples 0 (in signoff run at commit 61c1326), code 13,
+# f_c 80.2952 MHz, f_osc 59.2381 MHz
+K_MHZ_PER_COUNT = 0.42358
 
 TE_RISE = 200e-9
 EDGE = 2e-9

@@ -16,5 +16,8 @@ tran 0.1n 700n 0 0.2n
 let vout = v(outp) - v(outn)
 wrdata thd_out.txt vout
 meas tran swing pp vout from=300n to=700n
+* i_b from the bias cell's node replica, which runs at twice it
+let ib_ua = 0.5e6 * abs(@m.xdut.xbias.xnm.msky130_fd_pr__pfet_01v8_lvt[id])
+print ib_ua
 .endc
 .end

@@ -100,11 +100,14 @@ Normal operation
 
 With TE low the filter passes the input current to the output as a transimpedance of R_L, 1 kohm,
 at low frequency, with the 0.5 dB ripple band ending at the cutoff. The cutoff is set by g_m of the
-integrators' copies over their node capacitance, so it follows the bias current, which the code
-sets as I_B = I_u (17 + code) with I_u = 3.15 uA at typical. The cutoff rises at every step of the
-code at every corner and crossing (largest step 3.94%), so the code that gives 80 MHz is unique.
-The typical part trims at code 16, with I_B = 89.8 uA in each integrator branch, and draws
-6.50 mW.
+integrators' copies over their node capacitance. The code sets that g_m, not the current: a g_m
+loop in the bias cell holds a replica of the copies at g_m = ((27 + code) I_u + I_B / 16) / (IREF R),
+with I_u = IREF / 10 and R a 7.40 kohm res_high_po resistor, so the cutoff stays nearly where it
+was trimmed as mobility moves with temperature, and IREF's own value cancels. The I_B / 16 share
+offsets the resistor's temperature coefficient (doc/gm_reference.rst). I_B is bounded near
+128 uA so that every device keeps its headroom at code 31, and above the bound the cutoff stops
+rising. The typical part trims at code 13, with I_B = 120.7 uA at mid code, and draws 8.4 mW at
+mid code.
 
 Results
 -------
@@ -497,18 +500,21 @@ reads 0 with DONE raised. DONE and COUNT hold until TE falls, and a low TE clear
 
 The cutoff is inferred from the count as
 
-    f_c = K COUNT,  K = 0.42466 MHz per count.
+    f_c = K COUNT,  K = 0.42358 MHz per count.
 
 K is fixed once, as the measured cutoff over the measured oscillator frequency times 3.2 us, from
-one trimmed typical run of the count bench (``signoff sim signoff/robfilt.toml count --corner tt
---samples 0``, schematic, code 14: cutoff 79.431 MHz, oscillator 58.452 MHz). The same K is used
-at every corner, so the count error in the tables includes the spread of the oscillator ratio. A
-trimmed part reads near 188 counts (80 MHz / K), and one count is 0.53% of the cutoff.
+one trimmed typical run of the count bench (the count bench at tt in ``signoff run
+signoff/robfilt.toml`` at commit 61c1326, extracted integrator, code 13: cutoff 80.2952 MHz,
+oscillator 59.2381 MHz). The same K is used at every corner, so the count error in the tables
+includes the spread of the oscillator ratio. A trimmed part reads near 189 counts (80 MHz / K),
+and one count is 0.53% of the cutoff.
 
 Trim procedure
 --------------
 
-The tester trims each part from the count alone.
+The tester trims each part from the count alone, once, at 27 C and 1.8 V. The count's own error
+there is budgeted at +-1% (doc/trim_count.rst), and the cutoff then holds over temperature and
+supply as given under "Cutoff over temperature after one trim".
 
 1. Set CODE to 16 with TE low, and wait 1.1 us for the bias and CMFB to settle.
 2. Raise TE and wait for DONE, which rises 42 clk_ref periods after the first clk_ref edge that
@@ -516,11 +522,13 @@ The tester trims each part from the count alone.
 3. Read COUNT and infer the cutoff as K COUNT.
 4. Lower TE for at least one clk_ref period, step CODE up if the inferred cutoff is below 80 MHz
    and down if it is above, and repeat from the wait in step 1.
-5. Keep the code whose count lies nearest 188.
+5. Keep the code whose count lies nearest 189.
 
 A binary search over the five bits takes five measurements, about 5.6 us each with the 1.1 us
 settling wait, so the trim takes about 28 us of tester time at 10 MHz. Because the cutoff rises
-monotonically with the code, the search cannot settle on a wrong branch. The 1.1 us wait is taken
+monotonically with the code at 27 C, the search cannot settle on a wrong branch. Above the current
+bound the cutoff rises only slowly, and at 27 C the bound acts only above the codes that any
+process and passive corner trims to. The 1.1 us wait is taken
 from the power-up bench, in which the bias and CMFB settle within 1.04 us of the supply ramp at
 every corner and crossing (tran at commit 448c0cc); no run steps the code alone, so the settling
 after a code step is not simulated.

@@ -295,17 +295,22 @@ covers it, or says that none does yet.
      - One trim does not hold: at tt and 1.8 V the code trimmed at 27 C (16) reads 93.73 MHz at
        -40 C and 68.50 MHz at 85 C.
      - serious
-     - The code is to set g_m through a g_m reference (the plan's section 10). Not built yet.
-     - Not run yet. The drift row of section 10 (trim at 27 C and 1.8 V, read at the corner's own
-       temperature and supply) at every crossing and locked corner will cover it.
+     - The code sets g_m through a g_m loop against IREF x R (doc/gm_reference.rst), with a share of
+       I_B against the resistor's coefficient and a bound on I_B for the headroom at code 31.
+     - The drift bench (trim at 27 C and 1.8 V, read at the corner's own temperature and supply) at
+       every crossing and locked corner, CI runs: inside 76.8 to 83.2 MHz at the three locked
+       corners and 12 of 16 crossings. The four 85 C, high-passive crossings read 69 to 70 MHz and
+       stand in signoff/pending.
    * - W2
      - The code runs out at every 85 C corner with high MIM (70.3 to 74.1 MHz at code 31), and the
        three recorded attempts changed N0 at a fixed unit, so the row was not shown out of reach.
      - serious
-     - out_of_reach is removed from signoff/crossings.toml, so the cutoff row fails there and stands
-       in signoff/pending with its best figure. The g_m reference of section 10 is not built yet.
-     - ac at every crossing (code, step_pct, code0_ratio, code31_ratio), CI crossings run. The
-       codes to spare on each side (section 10, rows) are not printed yet.
+     - out_of_reach is removed from signoff/crossings.toml. With the g_m loop every crossing but the
+       four 85 C, high-passive ones trims with at least four codes to spare. Those four are held
+       by the current bound that keeps the headroom at code 31 and reach 69 to 70 MHz; they stay in
+       signoff/pending.
+     - ac at every crossing prints the codes to spare (spare_low, spare_high, row trim_spare) and the
+       largest step, CI crossings run.
    * - W3
      - CI took 289 CPU-minutes, so it cannot finish within 120 minutes on a 2-core machine.
      - serious
@@ -317,8 +322,10 @@ covers it, or says that none does yet.
    * - W4
      - IREF at 9 and 11 uA moves the trim at tt from code 16 to 20 and 13.
      - moderate
-     - With the code inside the g_m loop of section 10, IREF's value cancels. Not built yet.
-     - Not run yet. ac with IREF at 9 and 11 uA (section 10, what follows the new bias).
+     - With the code inside the g_m loop IREF's value cancels, apart from the temperature share
+       and the bound.
+     - ``signoff sim signoff/robfilt.toml ac --corner tt --at iref_ua=9,11``: codes 12 and 13
+       against 13 at 10 uA.
    * - W5
      - ``make records`` and ``make thd-sweep`` import matplotlib, which no set-up step installed.
      - moderate
@@ -330,32 +337,34 @@ covers it, or says that none does yet.
      - A DAC that scales a constant-g_m current leaves the exponent in the code, so no N0 gives both
        two codes to spare and a 4% first step.
      - serious
-     - The code inside the g_m loop, N0 near 30 to 36 (section 10). Not built yet.
-     - Not run yet. ac at -40 C with low passives and at 85 C with high passives (largest step,
-       codes to spare), section 10.
+     - The code inside the g_m loop with N0 = 27: (N0 + 29) / (N0 + 2) = 1.93.
+     - ac and drift at every crossing: trims at codes 4 to 22 where the bound does not act,
+       largest step 3.92% (tt, code 0).
    * - Y2
      - A reference held at its replica's density leaves the copies' exponent moving with
        temperature (86.6 MHz at -40 C, 74.7 MHz at 85 C for a part trimmed at tt).
      - serious
-     - The replica at the copies' own density at every code, and the drift budget of section 10.
-       Not built yet.
-     - Not run yet. The drift row at every process and passive corner (section 10).
+     - The replica pair is two copy devices under copy cascodes, straddling the node replica's
+       V_GS, so it sits at the copies' density at every code. The budget with its measured shares
+       is in doc/gm_reference.rst.
+     - The drift row at every crossing and locked corner, CI runs.
    * - Y3
      - Holding g_m at a resistor makes the top-code current follow 1/(mu R^2), about 1.2 mA a PMOS
        source at ss, 1.62 V, 85 C with low R, more than the present headroom allows.
      - serious
-     - PMOS source and cascode sized for it, or the current bounded with the trim kept two codes
-       away (section 10, current at the top code). Not built yet.
-     - Not run yet. headroom at code 31 and ac over all codes at that corner.
+     - I_B is bounded near 128 uA. Where the bound acts the cutoff stops rising, and only the four
+       85 C, high-passive crossings trim there (code 31, no code to spare), which signoff/pending
+       lists.
+     - headroom at code 31 at the six 1.62 V crossings and ac over all codes, CI crossings run.
    * - Y4
      - A part whose count reads 3.4% high trims to 77.4 MHz and reads 73.6 MHz at 85 C.
      - serious
      - The count's error at 27 C and 1.8 V budgeted at +-1% and set aside in the drift row's window
-       of 76.8 to 83.2 MHz (section 10, one trim). Not built yet.
-     - Not run yet. The count at 27 C and 1.8 V at each process and passive corner, a recorded make
-       target (section 10, rows).
+       of 76.8 to 83.2 MHz.
+     - ``make trim-count``, doc/trim_count.rst.
    * - Y5
      - Mid-code I_B falls to about 55 to 60 uA at -40 C with high R, so the THD margin halves.
      - moderate
-     - The lowest mid-code I_B kept at or above 80 uA (section 10, THD at mid code). Not built yet.
-     - Not run yet. thd at mid code at the cold, high-R crossings, with I_B printed.
+     - Not met: the lowest mid-code I_B is 61.8 uA (ff, 1.98 V, -40 C, high passives), against
+       120.7 uA at tt. Raising it needs more g_m per I_B than the bound leaves at 85 C.
+     - thd at mid code at every crossing, CI crossings run; the THD figures are in the README.

@@ -637,3 +637,58 @@ other crossings 518 to 989 ns (``signoff sim signoff/robfilt.toml tran --samples
 crossings did not move. The row at the two cold, low-passive crossings stands in signoff/pending
 with no attempt made yet. A larger share of trim current at power-up, as in "Power-up with the
 slower CMFB" above, is where an attempt would start.
+
+One trim over temperature: the g_m loop without a bound
+-------------------------------------------------------
+
+The first g_m loop put the DAC and the lower replica's drain on VBP and mirrored the upper replica's
+current onto it, with the replica cascodes on VBNC. At tt, 85 C, code 24 and at ss, high passives,
+85 C, code 31 the operating point came out at 16.9 to 22.2 mA, with VBP near 0.8 V and both
+replicas in triode (V_DS 0.49 V against 0.6 V of V_DSAT). A supply ramp reached the same state.
+Once the replicas leave saturation their current difference at a fixed gate step shrinks with more
+current, so the loop asks for still more and settles in a second state. A replica cascode gate from
+a narrow diode kept the replicas saturated to higher current, but at ss, 85 C and 1.62 V the
+copies cannot reach the asked g_m at any current (g_m flattens near 0.75 mS at 500 uA), and the loop
+ran away again. The fix is a bound on I_B: a cascoded PMOS copy of I_B / 8 against a share of IREF,
+whose excess is mirrored onto the mirror's input. The bound first sat at 256 uA, where the headroom
+row at code 31 failed by up to 94 mV (the loop mirror's cascodes at ff, 85 C). At 128 uA the row holds
+at every 1.62 V crossing, and the cutoff stops rising where the bound acts (doc/gm_reference.rst).
+
+One trim over temperature: two-stage g_m loops
+----------------------------------------------
+
+With VBP as the summing node, the cascoded mirror onto VBP has to fit in one V_SG of the PMOS
+sources. At ff, 1.62 V, 85 C its cascodes read -60 to -94 mV of margin. Two second stages that give
+the summing node a level of its own were tried. With an NMOS stage (err driving a degenerated nfet
+into a PMOS diode at VBP) err sat 0.2 to 0.4 V below the mirror's diode, and the mirror's current
+error moved g_m R by +-5% between 1.62 and 1.98 V. A PMOS stage from VDD kept err level with the
+diode and took the supply error to 0.4%, but the loop then read 21.6 dB of gain at DC and -26 to
+-54 degrees of margin at 12 to 22 MHz (bias bench, tt), and a transient at tt, code 31 oscillated
+at 7.2 MHz. A separate cascode gate for the mirror (a narrow diode at I_B / 8) traded the margin
+of the diode's cascode at ff, 85 C (-12 mV) against that of the output at -40 C (48 mV).
+
+The loop kept is single-stage again, with a self-cascoded mirror: each side's lower device shares
+its cascode's gate and works in triode, so the diode side needs one V_SG and the output one V_DSAT
+of the composite, which fits under VBP at every corner. The mirror then holds its two sides within
+0.5%. Its DC gain is low (13 to 21 dB), so g_m R sits 8 to 20% above (N0 + code) / 10, a constant
+part that the trim takes out.
+
+One trim over temperature: the resistor's coefficient
+-----------------------------------------------------
+
+With g_m R held, the cutoff follows 1 / R. At tt the code trimmed at 27 C read +4.6% at -40 C and
+-7.4% at 85 C, the cold side mostly the resistor's +0.514e-3 /K. A share of I_B in the DAC's step
+lifts g_m with temperature, since at a held g_m I_B rises with temperature. I_B / 8 overcorrected
+(-4.8% at -40 C), I_B / 16 gives +0.5% at -40 C at tt. The hot side stays low where the bound acts.
+
+Limiter loop margin
+-------------------
+
+Above the bound the limiter's own loop holds the current. Its mirror at sixteen times gave 38 to
+50 degrees at 15 to 19 MHz. Eight times gave 64 degrees but let I_B rise far enough over the bound
+at ss, 1.62 V, -40 C, code 31 that the PF branch's reference cascode kept only 48.6 mV. Twelve
+times with a 7.2 pF MIM on VBP gives 50 to 57 degrees and keeps the PF branch at 54.6 mV. A voltage
+injection at the limiter's diode had shown a second crossing near 40 to 140 MHz; it read the ratio
+of the two nodes' capacitances, and a current injection at the same place shows one crossing.
+Note that the MIM model's mult parameter does not multiply the capacitance, so the MIM is drawn at
+its full size.

@@ -61,7 +61,7 @@ Numbers against Y1 to Y5
      - see doc/trim_count.rst
      - ``make trim-count``
    * - Y5, mid-code I_B
-     - 60.3 uA (tt), lowest 61.8 uA at ff, 1.98 V, -40 C, high passives, and 67.0 uA at ss,
+     - 120.7 uA (tt), lowest 61.8 uA at ff, 1.98 V, -40 C, high passives, and 67.0 uA at ss,
        1.62 V, -40 C, high passives. The 80 uA floor of the finding is not met; the THD row at those
        crossings is the check
      - operating point of the whole filter at code 16, schematic bias

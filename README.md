@@ -70,17 +70,18 @@ gives it with the command that made it. It was not run again after the bias chan
 The CMFB margin is the lowest of the lone integrator and of every characteristic locus of the
 whole filter's three loops, opened together in normal and in test mode.
 
-The count's K is 0.42466 MHz per count, used unchanged at every corner. It is the measured cutoff
+The count's K is 0.42358 MHz per count, used unchanged at every corner. It is the measured cutoff
 over the measured oscillator frequency times the 3.2 us window, taken from one trimmed typical run
-of the count bench (`signoff sim signoff/robfilt.toml count --corner tt --samples 0`, schematic:
-code 14, cutoff 79.431 MHz, oscillator 58.452 MHz), so the count's quantisation enters only once.
+of the count bench (the count bench at tt in `signoff run signoff/robfilt.toml` at commit 61c1326,
+extracted integrator: code 13, cutoff 80.2952 MHz, oscillator 59.2381 MHz), so the count's
+quantisation enters only once.
 
 ## Blocks
 
 | Cell | File | Function |
 |---|---|---|
 | integrator | cells/integrator.spice | balanced integrator, three unit copies, CMFB |
-| bias_dac | cells/bias_dac.spice | wide-swing bias, I_B = I_u (17 + code), cross cascode line VBX, ICM and IPF |
+| bias_dac | cells/bias_dac.spice | g_m loop: the code sets the copies' g_m against IREF x R; wide-swing bias lines, cross cascode line VBX, ICM and IPF |
 | steer | cells/steer.spice | transmission gates at a copy's cascode drain |
 | replica | cells/replica.spice | DC replica of a steered copy pair, and its dump |
 | pf_branch | cells/pf_branch.spice | test-mode negative conductance on INT3, clipped in the current domain |
@@ -132,6 +133,7 @@ own Python. .ci/run makes the same installs.
 | `make flow` | the counter through the stock OpenROAD flow on sky130_fd_sc_hd, into build/flow, with its slack and violations (about a minute) |
 | `make records` | the model beside the transistors at every corner and crossing, the code-to-cutoff curves and the noise spectrum, written to doc/records.rst with the datasheet's plots (about 5 minutes on 8 cores, not in CI) |
 | `make limiter` | the PF branch's DC transfer at every corner and crossing, written to doc/limiter.rst (about 15 minutes on 2 cores, not in CI) |
+| `make trim-count` | the count bench at 27 C and 1.8 V at tt and at ss and ff with low and high passives, written to doc/trim_count.rst (about 10 minutes on 2 cores, not in CI) |
 | `make thd-sweep` | THD against I_B from the model's large-signal form, written to doc/thd_sweep.rst (seconds, not in CI) |
 | `make layout` | draws the integrator with Magic into build/gds/integrator.gds, which every configuration extracts |
 | `make layout-png` | redraws doc/integrator_layout.png from the built GDS |
