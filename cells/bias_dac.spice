@@ -89,7 +89,7 @@ xqlc vbp vbnc qlx vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=1
 * the upper copy's current turned onto vbp
 * vbp is the loop's one high-impedance node. the filter's gates and xcv on it set the dominant pole
 * under the vbn pole, which carries the leads' gates
-xcv vdd vbp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcv vdd vbp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * self-cascoded pmos mirror: the lower device shares its cascode's gate and works in triode, so the
 * diode needs no more than one v_sg and both sides see the same drain voltage
 xpd qs qh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=43.5 pd=203 ps=304.5

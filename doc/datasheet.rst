@@ -509,6 +509,55 @@ oscillator 59.2381 MHz). The same K is used at every corner, so the count error 
 includes the spread of the oscillator ratio. A trimmed part reads near 189 counts (80 MHz / K),
 and one count is 0.53% of the cutoff.
 
+Cutoff over temperature after one trim
+--------------------------------------
+
+A part trimmed at 27 C and 1.8 V keeps its code. At the typical corner (tt, typical passives) it
+trims at code 13, and at that code the cutoff reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - Supply (V)
+     - Cutoff (MHz)
+     - Against the trim (%)
+   * - -40
+     - 1.8
+     - 79.74
+     - -0.69
+   * - 0
+     - 1.8
+     - 80.16
+     - -0.17
+   * - 27
+     - 1.8
+     - 80.30
+     - 0
+   * - 55
+     - 1.8
+     - 80.25
+     - -0.06
+   * - 85
+     - 1.8
+     - 74.55
+     - -7.15
+   * - 27
+     - 1.62
+     - 80.46
+     - +0.20
+   * - 27
+     - 1.98
+     - 80.38
+     - +0.10
+
+The figures come from the drift bench at tt (``signoff sim signoff/robfilt.toml drift --corner tt
+--at temp=-40,0,27,55,85`` and ``--at vdd=1.62,1.98`` at commit e8a7a65, extracted integrator).
+At 85 C the current bound holds I_B at 128 uA where the loop asks for 158 uA, so the typical part
+reads 74.55 MHz there, below the specification's 76 MHz. This is a miss, listed in
+signoff/pending. At the crossings the drift row holds everywhere except the four 85 C,
+high-passive crossings (doc/gm_reference.rst).
+
 Trim procedure
 --------------
 

@@ -687,7 +687,8 @@ Limiter loop margin
 Above the bound the limiter's own loop holds the current. Its mirror at sixteen times gave 38 to
 50 degrees at 15 to 19 MHz. Eight times gave 64 degrees but let I_B rise far enough over the bound
 at ss, 1.62 V, -40 C, code 31 that the PF branch's reference cascode kept only 48.6 mV. Twelve
-times with a 7.2 pF MIM on VBP gives 50 to 57 degrees and keeps the PF branch at 54.6 mV. A voltage
+times keeps the PF branch at 54.6 mV, and a MIM on VBP lowers the limiter's crossover: with
+7.2 pF the crossings read 44.6 to 60.0 degrees, with 9.8 pF the lowest is 48.8 degrees. A voltage
 injection at the limiter's diode had shown a second crossing near 40 to 140 MHz; it read the ratio
 of the two nodes' capacitances, and a current injection at the same place shows one crossing.
 Note that the MIM model's mult parameter does not multiply the capacitance, so the MIM is drawn at

@@ -28,7 +28,7 @@ so a share of I_B in the step lifts g_m with temperature and offsets the resisto
 about a third of the step.
 
 A current bound caps I_B near 128 uA. A PMOS copy of I_B / 8 (cascoded at VBPC) is compared with
-16 uA from IREF, and the excess, mirrored sixteen times onto the mirror's input, pushes VBP back up.
+16 uA from IREF, and the excess, mirrored twelve times onto the mirror's input, pushes VBP back up.
 Without it, at 85 C and the top codes of the slow and low-resistance corners the copies cannot
 reach the asked g_m, and the loop runs on into a second operating point with the replica in triode
 at 16 to 22 mA (doc/failures.rst, "The g_m loop without a bound").
@@ -44,18 +44,23 @@ Numbers against Y1 to Y5
      - Run
    * - Y1, span and step
      - (N0 + 29) / (N0 + 2) = 1.93 against the 1.71 in g_m that the R and C corners ask. At the 16
-       crossings the trim lands at codes 4 to 22, so at least 4 codes are left on each side. The
-       largest step is 3.92% at tt (code 0, where 1 / N0 = 3.7% in g_m)
+       crossings the trim lands at codes 4 to 22 at 27 C, so at least 4 codes are left on each side
+       where the bound does not act. The largest step is 3.92% at tt and up to 4.37% at the ff
+       crossings (the first codes, where 1 / N0 = 3.7% in g_m), over the 4% of the tuning range
+       budget. N0 = 29 would bring the steps to about 4.07% and leave ss, 1.62 V, -40 C, low
+       passives two codes
      - ``signoff sim signoff/crossings.toml drift``, ac at tt, schematic bias, extracted integrator
    * - Y2, drift at one trim
      - inside 76.8 to 83.2 MHz at 12 of 16 crossings and at the three locked corners (-1.96 to
-       +0.71%). The four 85 C, high-passive crossings read 69.11 to 70.32 MHz
+       +0.71%). The four 85 C, high-passive crossings read 69.11 to 70.32 MHz, and the typical part
+       reads 74.55 MHz at 85 C (-7.15%), both held by the current bound
      - ``signoff sim signoff/crossings.toml drift`` and the same at the locked corners
    * - Y3, current at the top code
-     - I_B bounded near 128 uA (140 uA at ss, 1.62 V, 85 C, low R, code 31). The headroom row at
-       code 31 holds with 57.9 to 64.5 mV at the six 1.62 V crossings. Above the bound the cutoff
-       stops rising: at tt, 85 C from about code 14, at the 85 C high-passive crossings from about
-       code 24, where they reach 69 to 70 MHz
+     - I_B bounded near 128 uA (145 uA at ff, 1.62 V, 85 C, low R, code 31, where the limiter's
+       own gain sets the excess). The headroom row at code 31 holds with 54.6 to 66.4 mV at the six
+       1.62 V crossings. Above the bound the cutoff stops rising: at tt, 85 C already at the trimmed
+       code 13, where the loop asks for 158 uA, and at the 85 C high-passive crossings from about
+       code 24, where they reach 70 to 72 MHz at code 31
      - ``signoff sim signoff/crossings.toml headroom`` and the ac code sweep at those corners
    * - Y4, count at 27 C
      - see doc/trim_count.rst
@@ -97,23 +102,25 @@ share.
 
 The drift row itself (cutoff at the corner's own temperature and supply, at the code trimmed at
 27 C and 1.8 V) is the figure that counts, and it reads -1.96 to +0.71% where the bound does not
-act.
+act. Where it acts, the copies cannot carry the current that holds g_m at 85 C within the headroom
+that code 31 leaves at 1.62 V, and no choice of the bound resolves both. More g_m per unit of
+current in the copies (wider copies nearer moderate inversion) is the next step.
 
 Loop stability and start-up
 ---------------------------
 
 The bias bench breaks the g_m loop where VBN feeds the resistor string and the temperature share,
-and the limiter's loop at its output mirror, with the filter's gates on VBP, VBPC, VBN, VBNC and
-VBX as lumped capacitors measured from the whole filter. The g_m loop has 48 to 88 degrees at
-1.0 to 4.0 MHz at codes 0 and 16 (at fast_hot the bound already acts at code 16). Where the bound
-acts, the limiter's loop crosses at 15.6 to 18.6 MHz with 43 to 50 degrees, and then shows a second
-crossing at 36 to 53 MHz at about -91 degrees. A 2 uA current step into VBP of the whole filter at
-codes 0, 16 and 31 at tt, and at three crossings, settles with no ringing left after 0.9 us. The second crossing is listed as a miss in
-signoff/pending until it is resolved.
+and the limiter's loop by current injection where its cascoded copy feeds its diode, with the
+filter's gates on VBP, VBPC, VBN, VBNC and VBX as lumped capacitors measured from the whole filter.
+At the locked corners the g_m loop has 63.6 to 97.4 degrees at 0.6 to 2.4 MHz, and where the
+bound acts (code 31 at tt, codes 16 and 31 at fast_hot) the limiter's loop has 54.1 to 60.4
+degrees at 11.0 to 12.7 MHz. The lowest margin at the crossings is 48.8 degrees (limiter, code 31,
+ss, 1.98 V, -40 C, low passives). Both come from the bias bench with a 9.8 pF MIM on VBP
+(``signoff sim`` at the locked corners and at four crossings, before the commit that set it).
 
 The self-biased core cannot rest at zero current, because the DAC sinks its IREF copy from VBP
 whatever the replica does. From the tran bench's 100 ns ramp the bias alone settles within 2% of
-its operating point in 224 to 414 ns, and from a 10 us ramp it follows the supply and is settled
+its operating point in 240 to 515 ns, and from a 10 us ramp it follows the supply and is settled
 when the ramp ends.
 
 IREF
