@@ -112,6 +112,10 @@ mid code.
 Results
 -------
 
+The bias changed to the g_m loop after the runs below. The README's results table gives the
+figures of the g_m loop at every corner and crossing, and the tables in this section are those of
+the earlier bias at commit ac05c79, kept until the next whole run replaces them.
+
 The transistor figures come from ``signoff run`` on signoff/robfilt.toml and
 signoff/crossings.toml at commit ac05c79. In every run the integrator is the drawn cell, extracted
 from its layout with capacitance only, and the bias, steering, replica, PF branch and slicer are

@@ -693,3 +693,13 @@ injection at the limiter's diode had shown a second crossing near 40 to 140 MHz;
 of the two nodes' capacitances, and a current injection at the same place shows one crossing.
 Note that the MIM model's mult parameter does not multiply the capacitance, so the MIM is drawn at
 its full size.
+
+Power-up at the cold crossings with the g_m loop
+------------------------------------------------
+
+With the g_m-loop bias the power-up reads 948.6 ns at ss_1v62_m40_low and 902.9 ns at
+ss_1v98_m40_low, and 485.5 to 901.5 ns at the other crossings and at slow_cold (``signoff sim``
+of the tran bench at commit 9ea2065, extracted integrator). The bias now settles within about
+0.5 us of the ramp at every corner (bias bench), which takes the CMFB's tail inside the 1 us row.
+No change was made for this row itself.
+

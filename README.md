@@ -27,35 +27,44 @@ doc/datasheet.rst is the filter's reference manual: pins, operating conditions, 
 corner and crossing, the code-to-cutoff curve, the count-to-cutoff ratio and the tester's trim
 procedure.
 
-The figures below come from `signoff run` on signoff/robfilt.toml and signoff/crossings.toml at
-commit ac05c79, the last commit that changed a circuit, including the model, logic and flow rows.
-In every whole-filter run the integrator is the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the
+The figures below are those of the g_m-loop bias. They come from `signoff run` on both
+configurations at commit 61c1326 (stopped after ac, thd, count, integ, power and noise had run at
+every corner and crossing), from `signoff sim` of the tran, drift, bias and headroom benches at
+commit 9ea2065, whose cells differ from 61c1326 only in a MIM on VBP that the ac, thd, count and
+integ figures do not depend on, and from `make records` at 9ea2065 for the model. The count errors
+are those runs' counts and cutoffs taken with the K of 9ea2065. In every whole-filter run the
+integrator is the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the
 bias, steering, replica, PF branch and slicer are their schematics. Mismatch rows use the kit's
 mismatch models with fixed seeds. The locked corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C,
 1.62 V, high R and C) and fast_hot (ff, 85 C, 1.98 V, low R and C). The crossings are the sixteen
 combinations of ss or ff, 1.62 or 1.98 V, -40 or 85 C and low or high passives, named
-PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high).
+PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high). The CI run of the final commit prints
+every row again.
 
 | Figure | Limit | Locked corners: worst (where), range | Crossings: worst (where), range |
 |---|---|---|---|
-| Cutoff after trim (MHz) | 76 to 84 | 79.49 (slow_cold), 79.49 to 80.26; 8 samples at tt 79.51 to 80.53 | 70.93 (ss_1v62_85_high, missed), 70.93 to 81.05 |
-| Passband ripple (dB) | at most 1.0 | 0.617 (fast_hot), 0.50 to 0.617; samples 0.518 to 0.576 | 0.641 (ss_1v98_85_low), 0.50 to 0.641 |
-| Attenuation at 240 MHz (dB) | at least 26 | 30.68 (fast_hot), 30.68 to 30.84 | 30.32 (ff_1v98_m40_high), 30.32 to 33.71 |
-| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.148 (fast_hot), 0.121 to 0.148; samples 0.120 to 0.150 | 0.172 (ff_1v62_85_high), 0.115 to 0.172 |
-| Count error (%) | at most 4 | 1.58 (fast_hot), 0.42 to 1.58; samples 0.10 to 1.04 | 1.83 (ff_1v62_85_low), 0.01 to 1.83 |
-| Oscillator start (ns) | at most 800 | 197 (slow_cold), 90 to 197 | 255 (ss_1v62_m40_low), 85 to 255 |
-| Integrator DC gain at the trimmed code (dB) | at least 36 | 48.75 (slow_cold); 8 samples 38.66 to 58.87 | 38.48 (ff_1v62_85_high), 38.48 to 57.89 |
-| CMFB phase margin, whole filter (deg) | at least 45 | 58.8 (tt), 58.8 to 64.3 | 58.1 (ss_1v98_85_low), 58.1 to 65.8 |
-| Power-up (ns), tran at commit 448c0cc | at most 1000 | 989 (slow_cold), 530 to 989 | 1037 (ss_1v62_m40_low, missed), 518 to 1037 |
-| Rejection from power-up (dB) | at least 26 | 30.68 (fast_hot), 30.68 to 30.82 | 30.28 (ff_1v98_m40_high), 30.28 to 33.70 |
-| Rejection after a test-mode excursion (dB) | at least 26 | 30.89 (tt) | not run there |
-| Power, mid code, oscillator off (mW) | at most 11 | 6.50 (tt) | not run there |
-| Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 15.92 (tt) | not run there |
-| Headroom at code 31, project row (mV) | at least 50 | not run there | 57.5 (ss_1v62_m40_low), 57.5 to 65.7 at the six 1.62 V crossings it runs at |
-| Model cutoff against transistors (%) | at most 3 | 1.11 (slow_cold), 0.78 to 1.11 | 1.18 (ss_1v62_85_low), 0.45 to 1.18 |
+| Cutoff after trim (MHz) | 76 to 84 | 79.60 (slow_cold), 79.60 to 80.30; 8 samples at tt 78.97 to 80.99 | 70.06 (ss_1v62_85_high, missed), 70.06 to 80.81 |
+| Cutoff at the code trimmed at 27 C and 1.8 V, project row drift (MHz) | 76.8 to 83.2 | 81.41 (slow_cold), 79.91 to 81.41 | 69.26 (ss_1v62_85_high, missed), 69.26 to 81.41; 78.20 to 81.41 at the other twelve |
+| Codes left on each side of the trim, project row trim_spare | at least 2 | 5 (fast_hot), 5 to 13 | 0 at the four 85 C, high-passive crossings (missed), 4 to 14 elsewhere |
+| Passband ripple (dB) | at most 1.0 | 0.617 (fast_hot), 0.50 to 0.617; samples 0.503 to 0.559 | 0.641 (ss_1v98_85_low), 0.50 to 0.641 |
+| Attenuation at 240 MHz (dB) | at least 26 | 30.54 (tt), 30.54 to 30.80 | 30.45 (ff_1v62_m40_low), 30.45 to 34.04 |
+| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.386 (slow_cold), 0.077 to 0.386; samples 0.066 to 0.122 | 0.522 (ff_1v98_m40_high), 0.064 to 0.522 |
+| Count error (%) | at most 4 | 1.99 (fast_hot), 0.23 to 1.99; samples 0.36 to 0.84 | 1.59 (ss_1v98_85_low), 0.06 to 1.59 at the ten crossings the stopped run reached |
+| Oscillator start (ns) | at most 800 | 196 (slow_cold), 98 to 196 | 270 (ss_1v62_m40_low), 105 to 270 at those ten |
+| Integrator DC gain at the trimmed code (dB) | at least 36 | 48.84 (slow_cold); 7 samples 41.9 to 75.2 | in the CI run |
+| CMFB phase margin, whole filter (deg) | at least 45 | 64.35 (slow_cold); samples 63.2 to 65.0 | in the CI run |
+| Power-up (ns) | at most 1000 | 901.5 (slow_cold), 645.9 (tt) | 948.6 (ss_1v62_m40_low), 485.5 to 948.6 |
+| Rejection from power-up (dB) | at least 26 | 30.58 (tt), 30.58 to 30.83 | 30.45 (ff_1v62_m40_low), 30.45 to 34.08 |
+| Power, mid code, oscillator off (mW) | at most 11 | 8.44 (tt) | not run there |
+| Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 16.87 (tt) | not run there |
+| Headroom at code 31, project row (mV) | at least 50 | not run there | 54.6 (ss_1v62_m40_low), 54.6 to 66.4 at the six 1.62 V crossings it runs at |
+| g_m loop phase margin, project row bias_pm (deg) | at least 45 | 54.1 (fast_hot), 54.1 to 63.6 | 48.8 (ss_1v98_m40_low) |
+| Bias start-up from 100 ns and 10 us ramps, project rows | at most 1000 ns, 5 us | 515 ns (slow_cold), settled at the 10 us ramp's end | 454 ns (ff_1v62_m40_high), settled at the ramp's end |
+| g_m R against 27 C, project row gmr_drift (%) | at most 1 | 13.2 (fast_hot, missed) | 16.3 (ff_1v62_m40_low, missed), 8.0 to 16.3 |
+| Model cutoff against transistors (%) | at most 3 | 1.09 (slow_cold), 0.75 to 1.09 | 1.19 (ss_1v62_85_low), 0.46 to 1.19 |
 | Logic bench, failed checks | 0 | 0 in 62 cases | not run there |
 | Counter outputs unknown after reset | 0 | 0 | not run there |
-| Counter setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.906 (slow), 0.157 (fast), 0 | not run there |
+| Counter setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.906 (slow), 0.157 (fast), 0 (commit ac05c79; the logic has not changed) | not run there |
 
 signoff/integrator.toml, on the drawn cell alone: DRC and LVS pass, and the lone integrator's DC
 gain from a bias made by the bench is 44.83 dB at slow_cold (run at commit ac05c79); its planted layout fault (a cross
@@ -63,9 +72,8 @@ device's gate strapped to its own side) fails LVS. signoff/robfilt.toml's three 
 are caught: a cross device on its own side (integrator gain), INT2's capacitors drawn at INT1's
 size (cutoff, a figure of the model) and a synchronous osc-domain clear in the counter (logic
 bench). The 100-sample run of the integrator's gain under mismatch at slow_cold (`make mismatch`
-at commit 96740fa, extracted integrator) has no sample below 36 dB, worst 38.6 dB; doc/mismatch.rst
-gives it with the command that made it. It was not run again after the bias changes of commits
-65e3ac0 and ac05c79, whose 8 samples at slow_cold read 38.66 to 58.87 dB.
+at commit 9ea2065, extracted integrator, g_m-loop bias) has no sample below 36 dB, worst 37.5 dB;
+doc/mismatch.rst gives it with the command that made it.
 
 The CMFB margin is the lowest of the lone integrator and of every characteristic locus of the
 whole filter's three loops, opened together in normal and in test mode.
@@ -149,12 +157,12 @@ time and 17.4 minutes of wall time at commit fad3fd9 on an 8-core machine (278.6
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason: the cutoff at the
-four 85 C, high-passive crossings and the tuning range (missed; the three recorded attempts in
-doc/failures.rst changed N0 at a fixed unit and do not show the row out of reach, so it fails in
-the crossings' run until the g_m reference of the plan's section 10 is built), the power-up at two cold, low-passive crossings (found when
-the tran bench began to measure against the operating point, no attempt yet), and three budgets of the plan that are not met (INT2's
-parasitic share, INT3's mode capacitance and the excess phase spread). Each of those three has
-three recorded attempts, and the third meets its budget in a scratch copy; the three candidates
-interact and are kept as patches in doc/attempts for one revision of the cells. The list also
-holds two weaknesses found in the benches.
+signoff/pending lists every row and part not met or not built, with its reason. With the g_m
+loop, the cutoff, the drift row and the codes to spare are missed only at the four 85 C,
+high-passive crossings, where the current bound that keeps the headroom at code 31 holds the
+cutoff near 70 MHz; the typical part at 85 C reads 74.55 MHz for the same reason. g_m R against
+27 C misses its 1% row at every corner, the tuning range's steps reach 4.37%, and the mid-code
+I_B floor of the design review is not met. The power-up at the cold crossings is met now. Three
+budgets of the plan are still not met (INT2's parasitic share, INT3's mode capacitance and the
+excess phase spread), each with three recorded attempts kept as patches in doc/attempts, and the
+list holds two weaknesses found in the benches.
