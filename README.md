@@ -150,10 +150,10 @@ own Python. .ci/run makes the same installs.
 
 The test command is `make test`.
 
-CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 107.7 CPU-minutes of user
-time and 17.4 minutes of wall time at commit fad3fd9 on an 8-core machine (278.6 CPU-minutes and
-51.2 minutes at fcf6ec8, on a machine shared with other simulations). On 2 cores that is about
-55 minutes. doc/ci_cost.rst gives each bench's cost and figures before and after.
+CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 338.8 CPU-minutes of user
+time and 52.0 minutes of wall time at commit 9e495f7 on an 8-core machine, over the 150
+CPU-minute budget; signoff/pending lists it. Before the g_m loop it took 107.7 CPU-minutes and
+17.4 minutes at fad3fd9. doc/ci_cost.rst gives each bench's cost and figures of the earlier runs.
 
 ## Open items
 
