@@ -106,8 +106,9 @@ with I_u = IREF / 10 and R a 7.40 kohm res_high_po resistor, so the cutoff stays
 was trimmed as mobility moves with temperature, and IREF's own value cancels. The I_B / 16 share
 offsets the resistor's temperature coefficient (doc/gm_reference.rst). I_B is bounded near
 128 uA so that every device keeps its headroom at code 31, and above the bound the cutoff stops
-rising. The typical part trims at code 13, with I_B = 120.7 uA at mid code, and draws 8.4 mW at
-mid code.
+rising. The typical part trims at code 13, with I_B = 120.7 uA at mid code, and draws 8.44 mW at
+mid code (thd and power benches in the CI run at commit 9e495f7, schematic bias, extracted
+integrator).
 
 Results
 -------
@@ -557,7 +558,8 @@ trims at code 13, and at that code the cutoff reads:
 
 The figures come from the drift bench at tt (``signoff sim signoff/robfilt.toml drift --corner tt
 --at temp=-40,0,27,55,85`` and ``--at vdd=1.62,1.98`` at commit e8a7a65, extracted integrator).
-At 85 C the current bound holds I_B at 128 uA where the loop asks for 158 uA, so the typical part
+At 85 C the current bound holds I_B at 128 uA where the loop asks for 158 uA (a scratch operating
+point with the bound widened, schematic bias, not kept), so the typical part
 reads 74.55 MHz there, below the specification's 76 MHz. This is a miss, listed in
 signoff/pending. At the crossings the drift row holds everywhere except the four 85 C,
 high-passive crossings (doc/gm_reference.rst).

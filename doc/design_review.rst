@@ -366,5 +366,5 @@ covers it, or says that none does yet.
      - Mid-code I_B falls to about 55 to 60 uA at -40 C with high R, so the THD margin halves.
      - moderate
      - Not met: the lowest mid-code I_B is 61.8 uA (ff, 1.98 V, -40 C, high passives), against
-       120.7 uA at tt. Raising it needs more g_m per I_B than the bound leaves at 85 C.
+       120.7 uA at tt (I_B printed by the thd bench, CI run at commit 9e495f7, schematic bias). Raising it needs more g_m per I_B than the bound leaves at 85 C.
      - thd at mid code at every crossing, CI crossings run; the THD figures are in the README.

@@ -59,7 +59,7 @@ Numbers against Y1 to Y5
      - I_B bounded near 128 uA (145 uA at ff, 1.62 V, 85 C, low R, code 31, where the limiter's
        own gain sets the excess). The headroom row at code 31 holds with 54.6 to 66.4 mV at the six
        1.62 V crossings. Above the bound the cutoff stops rising: at tt, 85 C already at the trimmed
-       code 13, where the loop asks for 158 uA, and at the 85 C high-passive crossings from about
+       code 13, where the loop asks for 158 uA (a scratch operating point with the bound widened, schematic bias, not kept), and at the 85 C high-passive crossings from about
        code 24, where they reach 70 to 72 MHz at code 31
      - ``signoff sim signoff/crossings.toml headroom`` and the ac code sweep at those corners
    * - Y4, count at 27 C
@@ -68,11 +68,12 @@ Numbers against Y1 to Y5
    * - Y5, mid-code I_B
      - 120.7 uA (tt), lowest 61.8 uA at ff, 1.98 V, -40 C, high passives, and 67.0 uA at ss,
        1.62 V, -40 C, high passives. The 80 uA floor of the finding is not met; the THD row at those
-       crossings is the check
-     - operating point of the whole filter at code 16, schematic bias
+       crossings is the check (0.522% at ff_1v98_m40_high)
+     - I_B printed by the thd bench in the CI run at commit 9e495f7, schematic bias, extracted
+       integrator
    * - Power
-     - 8.4 mW at tt, code 16 (4.69 mA), against 11 mW
-     - operating point at tt, code 16
+     - 8.44 mW at tt, code 16, against 11 mW
+     - power bench in the CI run at commit 9e495f7, schematic bias, extracted integrator
 
 Drift budget
 ------------
