@@ -1,16 +1,8 @@
-import numpy as np
 import pytest
 
 from benches import ac, drift
 from robfilt import bench
-
-FREQ = np.logspace(6, 9, 301)
-
-
-def response(edge_hz):
-    corner = edge_hz / (10 ** 0.05 - 1) ** 0.25
-    return FREQ, -10 * np.log10(1 + (FREQ / corner) ** 4)
-
+from lowpass import full_answer, response
 
 def fake_sweep(monkeypatch, curve):
     swept = []
@@ -21,10 +13,6 @@ def fake_sweep(monkeypatch, curve):
 
     monkeypatch.setattr(drift, "trim_sweep", trim_sweep)
     return swept
-
-
-def full_answer(curve):
-    return bench.trim({code: response(curve(code)) for code in bench.CODES})[0]
 
 
 def test_drift_pct():

@@ -1,16 +1,7 @@
-import numpy as np
 import pytest
 
 from robfilt import bench, measure
-
-FREQ = np.logspace(6, 9, 301)
-
-
-def response(edge_hz):
-    """A lowpass whose 0.5 dB edge lies exactly at edge_hz."""
-    corner = edge_hz / (10 ** 0.05 - 1) ** 0.25
-    return FREQ, -10 * np.log10(1 + (FREQ / corner) ** 4)
-
+from lowpass import full_answer, response
 
 def fake_sweep(monkeypatch, curve):
     swept = []
@@ -21,10 +12,6 @@ def fake_sweep(monkeypatch, curve):
 
     monkeypatch.setattr(bench, "code_sweep", code_sweep)
     return swept
-
-
-def full_answer(curve):
-    return bench.trim({code: response(curve(code)) for code in bench.CODES})[0]
 
 
 def test_response_edge():
