@@ -4,6 +4,7 @@ from benches import ac, drift
 from robfilt import bench
 from lowpass import full_answer, response
 
+
 def fake_sweep(monkeypatch, curve):
     swept = []
 

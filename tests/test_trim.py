@@ -3,6 +3,7 @@ import pytest
 from robfilt import bench, measure
 from lowpass import full_answer, response
 
+
 def fake_sweep(monkeypatch, curve):
     swept = []
 
