@@ -48,7 +48,7 @@ logic:
 	$(PYTHON) -m benches.logic
 	$(PYTHON) -m benches.reset
 
-# 100 fixed seeds of the integ bench at slow_cold, about 10 minutes on 8 cores
+# 100 fixed seeds of the integ bench at slow_cold, about 4 minutes on 8 cores
 MISMATCH_RUN := $(SIGNOFF) sim $(CONFIG) integ --corner slow_cold --samples 100 --out build/mismatch
 mismatch: cosim layout
 	@# signoff sim exits 1 when a sample misses its row; robfilt.mismatch fails unless every sample asked for gave its figures
@@ -56,7 +56,7 @@ mismatch: cosim layout
 	$(PYTHON) -m robfilt.mismatch build/mismatch/spec/integ build/mismatch.log doc/mismatch.rst \
 		"$(MISMATCH_RUN)" "$$(git rev-parse --short HEAD)"
 
-# the model's records and the datasheet's plots, about 5 minutes on 8 cores
+# the model's records and the datasheet's plots, about 4 minutes on 8 cores
 RECORDS := build/records
 records: cosim layout
 	rm -rf $(RECORDS)

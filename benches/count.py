@@ -5,15 +5,18 @@ import numpy as np
 from robfilt import bench, measure
 
 # f_c / (f_osc x 3.2 us) of one trimmed typical run, used unchanged at every corner:
-# signoff sim signoff/robfilt.toml count --corner tt --samples 0 (in signoff run at commit 61c1326), code 13,
-# f_c 80.2952 MHz, f_osc 59.2381 MHz
-K_MHZ_PER_COUNT = 0.42358
+# signoff sim signoff/robfilt.toml count --corner tt (in signoff run at commit ac15fa5), code 13,
+# f_c 80.2952 MHz, f_osc 59.1650 MHz
+K_MHZ_PER_COUNT = 0.42411
 
-TE_RISE = 200e-9
+# te rises 10 ns into the run, from the normal-mode operating point, 10 ns before clk_ref's
+# first edge; the counter raises done 4.32 us later, two edges to take te in, eight to wait,
+# 32 to count and two to settle
+TE_RISE = 10e-9
 EDGE = 2e-9
-STOP = 4.62e-6
-READ_AT = 4.6e-6
-SETTLED = (3.0e-6, 4.6e-6)
+STOP = 4.42e-6
+READ_AT = 4.4e-6
+SETTLED = (2.8e-6, 4.4e-6)
 CAPACITANCE_HZ = 1e9
 
 
@@ -95,10 +98,13 @@ let c_test = imag(2 / (v(xdut.n3p) - v(xdut.n3n))) / {omega}
 print c_test
 alter vte dc=0
 
-* the 0.2 ns cap holds the oscillator's frequency; reltol 1e-4 here only adds rejected steps
+* reltol 1e-4 here only adds rejected steps. At the default chgtol the slicer's edges take about
+* 35 short steps a period; at 1e-12 C they take a few, and the oscillator moves by 0.01%. The
+* 0.4 ns cap warps the frequency by about 0.2%, near the trapezoidal rule's (w h)^2 / 12, which
+* K takes in.
 save xdut.n3p xdut.n3n outp outn done {' '.join(f'count{bit}' for bit in range(10))}
-option reltol=1e-3
-tran 0.2n {STOP} 0 0.2n
+option reltol=1e-3 chgtol=1e-12
+tran 0.4n {STOP} 0 0.4n
 wrdata int3.txt v(xdut.n3p)-v(xdut.n3n)
 wrdata outputs.txt v(outp)-v(outn) v(outp)+v(outn)
 """ + "\n".join(f"meas tran bit{bit} find v(count{bit}) at={READ_AT}" for bit in range(10)) + f"""

@@ -21,36 +21,14 @@ def trim_sweep(codes, stem):
     alterparam and reset rebuild the circuit from the deck, which brings back the header's
     temperature and the run's solver options, so both are set again after the reset.
     """
-    control = [f"alterparam vdd={TRIM_VDD}", "reset", f"option klu noopiter temp={TRIM_TEMP}"]
-    for code in codes:
-        control += [f"alter vcode{bit} dc={TRIM_VDD if code >> bit & 1 else 0}" for bit in range(5)]
-        control += ["ac dec 100 1meg 1g", f"wrdata code{code}.txt v(outp)-v(outn)", "destroy all"]
-    bench.run(stem, bench.surroundings(), "\n".join(control))
-    sweep = {}
-    for code in codes:
-        freq, real, imag = measure.read_wrdata(bench.folder() / f"code{code}.txt", 3)
-        sweep[code] = freq, 20 * np.log10(np.hypot(real, imag))
-    return sweep
+    prelude = [f"alterparam vdd={TRIM_VDD}", "reset", f"option klu noopiter temp={TRIM_TEMP}"]
+    return bench.code_sweep(codes, stem, level=TRIM_VDD, prelude=prelude)
 
 
-def trim_search(stride=4):
-    """bench.trim_search at the trim conditions: a coarse and a fine sweep while the cutoff rises
-    with the code, every code as soon as either sweep finds it not rising."""
-    coarse = sorted(set(bench.CODES[::stride]) | {bench.CODES[-1]})
-    sweep = trim_sweep(coarse, "trim_coarse")
-    cutoffs = bench.trim(sweep)[1]
-    if bench.rising(cutoffs):
-        below = [code for code in coarse if cutoffs[code] <= bench.TARGET_HZ]
-        above = [code for code in coarse if cutoffs[code] > bench.TARGET_HZ]
-        fine = list(range(below[-1] + 1, above[0])) if below and above else []
-    else:
-        fine = [code for code in bench.CODES if code not in sweep]
-    if fine:
-        sweep.update(trim_sweep(fine, "trim_fine"))
-        cutoffs = bench.trim(sweep)[1]
-        if not bench.rising(cutoffs) and len(sweep) < len(bench.CODES):
-            sweep.update(trim_sweep([code for code in bench.CODES if code not in sweep], "trim_rest"))
-    return bench.trim(sweep)
+def trim_search():
+    """bench.trim_search at the trim conditions. Returns the code and the cutoffs found."""
+    code, cutoffs, _ = bench.trim_search(trim_sweep)
+    return code, cutoffs
 
 
 def read_cutoff(code):

@@ -13,8 +13,9 @@ iin240 iinn iinp dc 0 sin(0 10u 240meg 0 0)
 
 .control
 set num_threads=1
-* the 0.1 ns cap sets the step; reltol 1e-4 only adds newton iterations here
-option klu reltol=1e-3
+* the 0.1 ns cap sets the step; reltol 1e-4 only adds newton iterations here; chgtol 1e-12
+* as in the count bench, where the default's short steps at the slicer's edges were measured
+option klu noopiter reltol=1e-3 chgtol=1e-12
 save outp outn done count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 xdut.n3p xdut.n3n
 tran 0.1n 6.3u 0 0.1n
 let vout = v(outp) - v(outn)

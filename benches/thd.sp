@@ -9,10 +9,10 @@ iin iinn iinp sin(0 40u 10meg 0 0)
 
 .control
 set num_threads=1
-option klu
+option klu noopiter
 save outp outn
-* a 0.2 ns cap is 50 points a period of the tenth harmonic
-tran 0.1n 700n 0 0.2n
+* a 0.5 ns cap is 20 points a period of the tenth harmonic
+tran 0.1n 700n 0 0.5n
 let vout = v(outp) - v(outn)
 wrdata thd_out.txt vout
 meas tran swing pp vout from=300n to=700n

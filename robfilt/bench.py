@@ -102,10 +102,13 @@ def values(text):
     return found
 
 
-def code_sweep(codes=CODES, stem="code_sweep"):
-    """AC response of the filter at each code, in one ngspice process. Returns {code: (freq, gain_db)}."""
-    level = vdd()
-    control = []
+def code_sweep(codes=CODES, stem="code_sweep", level=None, prelude=()):
+    """AC response of the filter at each code, in one ngspice process. Returns {code: (freq, gain_db)}.
+
+    level is the code pins' high level, the run's supply unless given; prelude goes ahead of the
+    sweep in the control block."""
+    level = vdd() if level is None else level
+    control = list(prelude)
     for code in codes:
         control += [f"alter vcode{bit} dc={level if code >> bit & 1 else 0}" for bit in range(5)]
         control += ["ac dec 100 1meg 1g", f"wrdata code{code}.txt v(outp)-v(outn)", "destroy all"]
@@ -129,32 +132,64 @@ def rising(cutoffs):
     return all(cutoffs[a] < cutoffs[b] for a, b in zip(codes, codes[1:]))
 
 
-def trim_search(stride=4):
-    """The trimmed code as trim() finds it over all 32 codes, in two short sweeps.
+def bracket(cutoffs):
+    """The swept codes nearest the target on either side, (below, above); None where all lie
+    on one side. Assumes the cutoffs rise with the code."""
+    codes = sorted(cutoffs)
+    below = [code for code in codes if cutoffs[code] <= TARGET_HZ]
+    above = [code for code in codes if cutoffs[code] > TARGET_HZ]
+    return (below[-1] if below else None), (above[0] if above else None)
 
-    The first sweep takes every stride-th code and the top one, the second fills the span in
-    which the cutoff passes the target. That is the full sweep's answer while the cutoff rises
-    with the code, which ac's own sweep shows at every corner. Where either sweep finds it
-    falling, every code is swept. Returns the code, the cutoffs found and their responses.
+
+def guess(cutoffs, low, high):
+    """The two codes on either side of the target by straight interpolation between low and high."""
+    share = (TARGET_HZ - cutoffs[low]) / (cutoffs[high] - cutoffs[low])
+    code = min(max(int(low + share * (high - low)), low), high - 1)
+    return [code, code + 1]
+
+
+def trim_search(sweep=None, tries=2):
+    """The trimmed code as trim() finds it over all 32 codes, in a few short sweeps.
+
+    The first sweep takes codes 0, 16 and 31. While the cutoff rises with the code, the
+    target lies between the two swept codes nearest it on either side; up to `tries` sweeps
+    take the pair of codes that straight interpolation puts around it, and a last sweep fills
+    whatever gap is left. Where the target lies beyond an end, the code next to that end is
+    swept to show the curve still rising there. The two codes around the target hold the
+    nearest one, so that is the full sweep's answer while the cutoff rises with the code,
+    which ac's own sweep shows at every corner. Where any sweep finds it falling, every code
+    is swept. `sweep` takes the codes and a run stem and returns their responses (code_sweep
+    by default). Returns the code, the cutoffs found and their responses.
     """
-    coarse = sorted(set(CODES[::stride]) | {CODES[-1]})
-    sweep = code_sweep(coarse, "trim_coarse")
-    cutoffs = trim(sweep)[1]
-    fine = []
-    if rising(cutoffs):
-        below = [code for code in coarse if cutoffs[code] <= TARGET_HZ]
-        above = [code for code in coarse if cutoffs[code] > TARGET_HZ]
-        if below and above:
-            fine = list(range(below[-1] + 1, above[0]))
-    else:
-        fine = [code for code in CODES if code not in sweep]
-    if fine:
-        sweep.update(code_sweep(fine, "trim_fine"))
-        cutoffs = trim(sweep)[1]
-        if not rising(cutoffs) and len(sweep) < len(CODES):
-            sweep.update(code_sweep([code for code in CODES if code not in sweep], "trim_rest"))
-    code, cutoffs = trim(sweep)
-    return code, cutoffs, sweep
+    sweep = sweep or code_sweep
+    found = sweep([CODES[0], MID_CODE, CODES[-1]], "trim_coarse")
+    stems = [f"trim_fine{index}" for index in range(1, tries + 1)] + ["trim_gap"]
+    for stem in stems:
+        cutoffs = trim(found)[1]
+        if not rising(cutoffs):
+            break
+        low, high = bracket(cutoffs)
+        if low is None:
+            # the target lies below code 0's cutoff: code 1 shows the curve still rises there
+            codes = [CODES[0] + 1]
+        elif high is None:
+            codes = [CODES[-1] - 1]
+        elif high - low == 1:
+            break
+        elif stem == "trim_gap":
+            codes = list(range(low + 1, high))
+        else:
+            codes = guess(cutoffs, low, high)
+        codes = [code for code in codes if code not in found]
+        if not codes:
+            break
+        found.update(sweep(codes, stem))
+    if not rising(trim(found)[1]):
+        rest = [code for code in CODES if code not in found]
+        if rest:
+            found.update(sweep(rest, "trim_rest"))
+    code, cutoffs = trim(found)
+    return code, cutoffs, found
 
 
 def largest_step_pct(cutoffs):

@@ -45,3 +45,20 @@ def test_target_in_fine_span_picks_nearer_side(monkeypatch, jump, nearer):
     curve = lambda code: 61e6 + 2e6 * code + (jump if code >= 10 else 0)
     fake_sweep(monkeypatch, curve)
     assert bench.trim_search()[0] == nearer == full_answer(curve)
+
+
+@pytest.mark.parametrize("first_hz", [50e6, 58e6, 66e6])
+def test_straight_curve_takes_few_codes(monkeypatch, first_hz):
+    # the g_m loop makes the cutoff nearly straight in the code
+    curve = lambda code: first_hz + 1.9e6 * code
+    swept = fake_sweep(monkeypatch, curve)
+    assert bench.trim_search()[0] == full_answer(curve)
+    assert len(set(swept)) <= 5
+
+
+@pytest.mark.parametrize("first_hz, end", [(82e6, 0), (55e6, 31)])
+def test_target_beyond_an_end_sweeps_its_neighbour(monkeypatch, first_hz, end):
+    curve = lambda code: first_hz * 1.01 ** code
+    swept = fake_sweep(monkeypatch, curve)
+    assert bench.trim_search()[0] == end == full_answer(curve)
+    assert (1 if end == 0 else 30) in swept
