@@ -65,7 +65,9 @@ def describing_zero(state, current, angles=ANGLES):
 def transfer(code):
     body, control = assemble(DECK.read_text(), bench.setting("SIGNOFF_HEADER"), bench.setting("SIGNOFF_NETLIST"),
                              bench.vdd(), code)
-    found = figures(bench.run("limiter", body, control))
+    # under KLU the sweep's first points at fast_hot leave the servo's solution and the dc run
+    # stops near -0.3 V, so this deck keeps the default solver
+    found = figures(bench.run("limiter", body, control, klu=False))
     _, state, _, current = measure.read_wrdata(bench.folder() / DATA, 4)
     found["df_amplitude_ib"] = describing_zero(state, current)
     return found

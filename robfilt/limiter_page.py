@@ -17,8 +17,10 @@ FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+|nan|inf)$")
 NAMES = ("code", "rest_ua", "g0", "knee_neg", "knee_pos", "peak_neg", "peak_pos", "balance_neg", "balance_pos",
          "df_amplitude_ib")
 
-# the count bench's swing in the crossings run at commit ac05c79 (extracted integrator)
-COUNT_LOW, COUNT_HIGH, COUNT_HOT_LOW, COUNT_HOT_HIGH = 0.168, 0.275, 0.244, 0.275
+# the count bench's swing from signoff sim signoff/crossings.toml count at commit COUNT_RUN
+# (extracted integrator)
+COUNT_RUN = "ce5a7ab"
+COUNT_LOW, COUNT_HIGH, COUNT_HOT_LOW, COUNT_HOT_HIGH = 0.172, 0.275, 0.241, 0.275
 BUDGET_LOW, BUDGET_HIGH = 0.15, 0.3
 
 
@@ -138,7 +140,7 @@ def page(corners, crossings, command, commit):
     lines += [
         "",
         f"The count bench read a swing of {COUNT_LOW} to {COUNT_HIGH} I_B over the crossings",
-        f"({COUNT_HOT_LOW} to {COUNT_HOT_HIGH} I_B at 85 C) in the crossings run at commit ac05c79",
+        f"({COUNT_HOT_LOW} to {COUNT_HOT_HIGH} I_B at 85 C) in the crossings run at commit {COUNT_RUN}",
         f"(extracted integrator), against the {BUDGET_LOW} to {BUDGET_HIGH} I_B of the amplitude budget.",
         f"{past} The range of describing-function zeros {where}.",
         "",
