@@ -113,19 +113,13 @@ integrator).
 Results
 -------
 
-The bias changed to the g_m loop after the runs below. The README's results table gives the
-figures of the g_m loop at every corner and crossing, and the tables in this section are those of
-the earlier bias at commit ac05c79, kept until the next whole run replaces them.
-
-The transistor figures come from ``signoff run`` on signoff/robfilt.toml and
-signoff/crossings.toml at commit ac05c79. In every run the integrator is the drawn cell, extracted
-from its layout with capacitance only, and the bias, steering, replica, PF branch and slicer are
-their schematics. Every figure is taken at the code that the bench's own trim picks at that corner.
-The model's error in the same tables comes from the model bench of those runs, and doc/records.rst
-(make records at commit ac05c79) sets the model beside the transistors at every corner and crossing.
-The power-up figures come instead from ``signoff sim signoff/robfilt.toml tran --samples 0`` and
-``signoff sim signoff/crossings.toml tran`` at commit 448c0cc, whose tran bench measures the
-settling against the filter's operating point. The circuit is that of ac05c79.
+The figures come from ``signoff run`` on signoff/robfilt.toml and signoff/crossings.toml in the
+clean-clone CI run of commit ac15fa5. In every run the integrator is the drawn cell, extracted from
+its layout with capacitance only, and the bias (the g_m loop), steering, replica, PF branch and
+slicer are their schematics. Every figure is taken at the code that the bench's own trim picks at
+that corner. The model's error in the same tables comes from the model bench of those runs, and
+doc/records.rst (make records at commit ce5a7ab) sets the model beside the transistors at every
+corner and crossing.
 
 At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and C; fast_hot: ff,
 85 C, 1.98 V, low R and C):
@@ -141,52 +135,52 @@ At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and
      - 8 mismatch samples
    * - Trim code
      -
-     - 16
-     - 12
-     - 23
+     - 13
+     - 21
+     - 5
      -
    * - Cutoff (MHz)
      - 76 to 84
-     - 79.50
-     - 79.49
-     - 80.25
-     - 79.51 to 80.53 at tt
+     - 80.30
+     - 79.60
+     - 79.96
+     - 78.97 to 80.99 at tt
    * - Passband ripple (dB)
      - at most 1.0
-     - 0.535
+     - 0.538
      - 0.500
      - 0.617
-     - 0.518 to 0.576 at tt
+     - 0.503 to 0.559 at tt
    * - Attenuation at 240 MHz (dB)
      - at least 26
-     - 30.82
-     - 30.84
-     - 30.68
+     - 30.54
+     - 30.80
+     - 30.78
      -
    * - THD, 40 uA at 10 MHz, mid code (%)
      - at most 1
-     - 0.121
-     - 0.138
-     - 0.147
-     - 0.120 to 0.150 at tt
+     - 0.076
+     - 0.386
+     - 0.098
+     - 0.065 to 0.122 at tt
    * - Count error (%)
      - at most 4
-     - 0.42
-     - 0.97
-     - 1.58
-     - 0.10 to 1.04 at tt (4 samples)
+     - 0.36
+     - 0.70
+     - 1.34
+     - 0.43 to 0.75 at tt (4 samples)
    * - Oscillator start (ns)
      - at most 800
-     - 113
+     - 112
      - 197
-     - 90
+     - 98
      -
    * - Integrator DC gain (dB)
      - at least 36
      -
-     - 48.75
+     - 48.84
      -
-     - 38.66 to 58.87 at slow_cold
+     - 40.08 to 75.20 at slow_cold
    * - CMFB phase margin (deg)
      - at least 45
      - 58.8
@@ -195,38 +189,38 @@ At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and
      -
    * - Power-up (ns)
      - at most 1000
-     - 705
-     - 989
+     - 646
+     - 901
      - 530
      -
    * - Rejection of 240 MHz against 10 MHz from power-up (dB)
      - at least 26
-     - 30.80
-     - 30.82
-     - 30.68
+     - 30.58
+     - 30.83
+     - 30.83
      -
    * - Rejection after a test-mode excursion (dB)
      - at least 26
-     - 30.89
+     - 28.49
      -
      -
      -
    * - Power, mid code, oscillator off (mW)
      - at most 11
-     - 6.50
+     - 8.44
      -
      -
      -
    * - Input noise at 10 MHz, .noise estimate (pA/rtHz)
      - at most 20 (stretch)
-     - 15.92
+     - 16.87
      -
      -
      -
    * - Model cutoff against transistors (%)
      - at most 3
-     - 0.79
-     - 1.11
+     - 0.75
+     - 1.09
      - 0.78
      -
 
@@ -252,221 +246,221 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - Headroom (mV)
      - Model error (%)
    * - ss_1v62_m40_low
-     - 81.05
-     - 0.636
-     - 30.48
-     - 0.127
-     - 0.45
-     - 255
-     - 47.26
-     - 64.6
-     - 1037
-     - 30.45
-     - 57.5
-     - 1.15
-   * - ss_1v62_m40_high
-     - 79.49
-     - 0.500
-     - 30.84
-     - 0.138
-     - 0.97
-     - 197
-     - 48.75
-     - 64.3
-     - 989
-     - 30.82
-     - not run
+     - 79.18
+     - 0.634
+     - 31.09
+     - 0.064
+     - 0.91
+     - 270
+     - 47.02
+     - 65.0
+     - 949
+     - 31.10
+     - 54.6
      - 1.11
-   * - ss_1v62_85_low
-     - 80.14
-     - 0.624
-     - 30.70
-     - 0.154
-     - 1.44
-     - 114
-     - 40.60
-     - 59.3
-     - 615
-     - 30.71
-     - 65.7
-     - 1.18
-   * - ss_1v62_85_high
-     - 70.93
+   * - ss_1v62_m40_high
+     - 79.60
      - 0.500
-     - 33.70
-     - 0.166
-     - 0.01
-     - 117
-     - 39.76
-     - 60.8
-     - 640
-     - 33.70
-     - 65.7
-     - 0.99
-   * - ss_1v98_m40_low
-     - 79.35
-     - 0.622
-     - 31.02
-     - 0.126
-     - 0.45
-     - 243
-     - 51.23
-     - 65.2
-     - 1027
-     - 30.97
-     - not run
+     - 30.80
+     - 0.386
      - 0.70
-   * - ss_1v98_m40_high
-     - 79.76
-     - 0.500
-     - 30.70
-     - 0.136
-     - 1.69
-     - 178
-     - 54.72
+     - 197
+     - 48.84
      - 64.3
-     - 946
-     - 30.68
+     - 901
+     - 30.83
      - not run
-     - 0.56
+     - 1.09
+   * - ss_1v62_85_low
+     - 80.00
+     - 0.625
+     - 30.76
+     - 0.098
+     - 1.39
+     - 115
+     - 40.77
+     - 59.2
+     - 600
+     - 30.81
+     - 66.4
+     - 1.19
+   * - ss_1v62_85_high
+     - 70.06
+     - 0.500
+     - 34.03
+     - 0.113
+     - 0.12
+     - 118
+     - 40.73
+     - 60.4
+     - 620
+     - 34.08
+     - 62.9
+     - 0.91
+   * - ss_1v98_m40_low
+     - 80.81
+     - 0.623
+     - 30.53
+     - 0.066
+     - 0.28
+     - 230
+     - 51.63
+     - 64.9
+     - 903
+     - 30.54
+     - not run
+     - 0.68
+   * - ss_1v98_m40_high
+     - 80.31
+     - 0.500
+     - 30.52
+     - 0.420
+     - 0.87
+     - 169
+     - 54.91
+     - 64.2
+     - 861
+     - 30.54
+     - not run
+     - 0.55
    * - ss_1v98_85_low
-     - 80.25
+     - 80.06
      - 0.641
-     - 30.76
-     - 0.143
-     - 1.05
+     - 30.83
+     - 0.087
+     - 1.46
      - 106
-     - 46.98
+     - 47.05
      - 58.1
-     - 603
-     - 30.76
+     - 622
+     - 30.88
      - not run
      - 0.91
    * - ss_1v98_85_high
-     - 72.80
+     - 71.12
      - 0.500
-     - 33.16
-     - 0.155
-     - 0.33
-     - 96
-     - 45.65
-     - 60.1
-     - 606
-     - 33.16
+     - 33.75
+     - 0.104
+     - 0.18
+     - 108
+     - 46.51
+     - 59.5
+     - 594
+     - 33.80
      - not run
-     - 0.74
+     - 0.67
    * - ff_1v62_m40_low
-     - 80.95
+     - 80.66
      - 0.596
-     - 30.36
-     - 0.116
-     - 0.33
-     - 180
-     - 49.66
-     - 65.1
-     - 887
-     - 30.31
-     - 64.9
-     - 0.80
+     - 30.45
+     - 0.078
+     - 0.63
+     - 188
+     - 49.71
+     - 65.2
+     - 723
+     - 30.45
+     - 63.0
+     - 0.78
    * - ff_1v62_m40_high
-     - 79.71
+     - 79.59
      - 0.502
-     - 30.56
-     - 0.125
-     - 1.23
+     - 30.60
+     - 0.481
+     - 1.25
      - 154
-     - 50.83
-     - 64.6
-     - 845
-     - 30.53
+     - 50.91
+     - 64.7
+     - 721
+     - 30.62
      - not run
-     - 0.70
+     - 0.72
    * - ff_1v62_85_low
-     - 80.03
-     - 0.598
-     - 30.64
-     - 0.159
-     - 1.83
-     - 98
-     - 40.71
+     - 79.96
+     - 0.599
+     - 30.66
+     - 0.107
+     - 1.88
+     - 107
+     - 40.81
      - 60.5
-     - 544
-     - 30.64
-     - 58.9
+     - 509
+     - 30.71
+     - 61.6
      - 1.04
    * - ff_1v62_85_high
-     - 71.75
+     - 70.33
      - 0.500
-     - 33.24
-     - 0.172
-     - 0.61
-     - 97
-     - 38.48
-     - 62.7
-     - 548
-     - 33.24
-     - 58.9
-     - 0.87
+     - 33.82
+     - 0.135
+     - 0.11
+     - 99
+     - 40.38
+     - 61.8
+     - 510
+     - 33.86
+     - 58.7
+     - 0.79
    * - ff_1v98_m40_low
-     - 79.52
-     - 0.598
-     - 30.89
-     - 0.115
-     - 0.68
-     - 191
-     - 54.60
-     - 65.8
-     - 876
-     - 30.82
-     - not run
-     - 0.63
-   * - ff_1v98_m40_high
-     - 80.56
-     - 0.509
-     - 30.32
-     - 0.124
-     - 1.21
-     - 136
-     - 57.89
-     - 64.7
-     - 805
-     - 30.28
-     - not run
-     - 0.45
-   * - ff_1v98_85_low
      - 80.25
+     - 0.599
+     - 30.64
+     - 0.081
+     - 0.65
+     - 181
+     - 54.82
+     - 65.6
+     - 699
+     - 30.62
+     - not run
+     - 0.59
+   * - ff_1v98_m40_high
+     - 79.15
+     - 0.508
+     - 30.79
+     - 0.522
+     - 1.27
+     - 146
+     - 57.52
+     - 65.0
+     - 696
+     - 30.80
+     - not run
+     - 0.46
+   * - ff_1v98_85_low
+     - 79.96
      - 0.617
-     - 30.68
-     - 0.147
-     - 1.58
-     - 90
-     - 45.99
+     - 30.78
+     - 0.098
+     - 1.34
+     - 98
+     - 46.18
      - 59.4
      - 530
-     - 30.68
+     - 30.83
      - not run
      - 0.78
    * - ff_1v98_85_high
-     - 74.12
+     - 71.58
      - 0.500
-     - 32.61
-     - 0.159
-     - 0.31
-     - 84
-     - 43.02
-     - 62.1
-     - 518
-     - 32.61
+     - 33.48
+     - 0.131
+     - 0.13
+     - 88
+     - 44.92
+     - 61.0
+     - 485
+     - 33.53
      - not run
-     - 0.71
+     - 0.53
 
 The cutoff misses its row at the four crossings at 85 C with high passives, where code 31 reaches
-only 70.93 to 74.12 MHz. That row fails in the crossings' run and stands open in signoff/pending.
-doc/failures.rst and doc/attempts record three attempts, which changed N0 at a fixed unit and so
-do not show the row out of reach. Power-up misses
-its row at the two cold, low-passive ss crossings (1037 and 1027 ns), where the CMFB error nodes
-settle last. That row stands open in signoff/pending with no attempt made yet. Every other row is
-met at every crossing.
+only 70.06 to 71.58 MHz: the current bound that keeps the headroom at code 31 holds I_B there
+(doc/gm_reference.rst). The drift row (the cutoff at the code trimmed at 27 C and 1.8 V) and the
+codes to spare miss at the same four crossings, and g_m R against 27 C (gmr_drift) misses at every
+corner and crossing; all stand open in signoff/pending, with the attempts made in
+doc/failures.rst. Power-up is met at every crossing, worst 948.6 ns at ss_1v62_m40_low. Every other
+row is met at every crossing.
 
 The counter's logic figures and the flow's slack and violations are given in the section on the
 counter below.
@@ -476,10 +470,10 @@ Code to cutoff
 
 .. image:: code_curve.png
 
-The model's cutoff at every code rises from 55.5 MHz at code 0 to 93.4 MHz at code 31 at tt, from
-56.5 to 102.9 MHz at slow_cold and from 55.5 to 84.0 MHz at fast_hot. Over the corners and
-crossings the model and the whole filter's ac sweep agree within 1.7% at every code. doc/records.rst
-gives the curve at every corner and crossing, from ``make records`` at commit ac05c79.
+The model's cutoff at every code rises from 52.5 MHz at code 0 to 91.0 MHz at code 31 at tt, from
+43.3 to 96.1 MHz at slow_cold and from 67.1 to 82.9 MHz at fast_hot. Over the corners and
+crossings the model and the whole filter's ac sweep agree within 1.8% at every code. doc/records.rst
+gives the curve at every corner and crossing, from ``make records`` at commit ce5a7ab.
 
 .. image:: response.png
 
@@ -505,12 +499,13 @@ reads 0 with DONE raised. DONE and COUNT hold until TE falls, and a low TE clear
 
 The cutoff is inferred from the count as
 
-    f_c = K COUNT,  K = 0.42358 MHz per count.
+    f_c = K COUNT,  K = 0.42411 MHz per count.
 
 K is fixed once, as the measured cutoff over the measured oscillator frequency times 3.2 us, from
-one trimmed typical run of the count bench (the count bench at tt in ``signoff run
-signoff/robfilt.toml`` at commit 61c1326, extracted integrator, code 13: cutoff 80.2952 MHz,
-oscillator 59.2381 MHz). The same K is used at every corner, so the count error in the tables
+one trimmed typical run of the count bench (``signoff sim signoff/robfilt.toml count --corner tt``
+with the bench as at commit 3b9688d, extracted integrator, code 13: cutoff 80.2952 MHz,
+oscillator 59.1649 MHz; the CI run of commit ac15fa5, with TE raised 190 ns earlier, reads the
+oscillator at 59.1650 MHz there). The same K is used at every corner, so the count error in the tables
 includes the spread of the oscillator ratio. A trimmed part reads near 189 counts (80 MHz / K),
 and one count is 0.53% of the cutoff.
 
@@ -568,8 +563,10 @@ Trim procedure
 --------------
 
 The tester trims each part from the count alone, once, at 27 C and 1.8 V. The count's own error
-there is budgeted at +-1% (doc/trim_count.rst), and the cutoff then holds over temperature and
-supply as given under "Cutoff over temperature after one trim".
+there is budgeted at +-1%, and the cutoff then holds over temperature and supply as given under
+"Cutoff over temperature after one trim". ``make trim-count`` at commits ac15fa5 and 81f5d9f (doc/trim_count.rst,
+extracted integrator) reads the count's error at -1.14% at ff_1v62_m40_low, outside that budget,
+and from -0.44 to +0.90% at tt and the other three corners it runs; signoff/pending lists it.
 
 1. Set CODE to 16 with TE low, and wait 1.1 us for the bias and CMFB to settle.
 2. Raise TE and wait for DONE, which rises 42 clk_ref periods after the first clk_ref edge that
@@ -587,6 +584,47 @@ process and passive corner trims to. The 1.1 us wait is taken
 from the power-up bench, in which the bias and CMFB settle within 1.04 us of the supply ramp at
 every corner and crossing (tran at commit 448c0cc); no run steps the code alone, so the settling
 after a code step is not simulated.
+
+The trim against IREF
+---------------------
+
+The g_m loop sets g_m against IREF x R with a unit I_u = IREF / 10, so IREF's own value cancels
+except in the I_B / 16 share against the resistor's coefficient and at the current bound. A part
+fed 10% off in IREF therefore trims at nearly the same code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - IREF (uA)
+     - Trimmed code
+     - Cutoff (MHz)
+     - Codes to spare, low and high
+     - Largest step (%)
+   * - 9
+     - 12
+     - 79.31
+     - 12, 19
+     - 4.03
+   * - 10
+     - 13
+     - 80.30
+     - 13, 18
+     - 3.92
+   * - 11
+     - 13
+     - 79.36
+     - 13, 18
+     - 3.96
+
+The figures come from the ac bench at tt (``signoff sim signoff/robfilt.toml ac --corner tt --at
+iref_ua=9,10,11`` at commit ce5a7ab, extracted integrator, other blocks schematic). The largest
+step of 4.03% at 9 uA is above the tuning range's 4%, a part of the tuning_range item in
+signoff/pending.
+
+At 85 C the bound acts. It is mirrored from IREF, so it moves with IREF, and at tt the trim runs
+out at code 31 with 74.48, 76.78 and 78.70 MHz at 9, 10 and 11 uA (the same bench with ``--at
+temp=85`` at commit 07ad677). A part fed 9 uA is then below the specification's 76 MHz, a miss
+listed in signoff/pending (iref_low_tt_85). No run moves IREF at the other corners or crossings.
 
 Counter
 -------

@@ -703,3 +703,89 @@ of the tran bench at commit 9ea2065, extracted integrator). The bias now settles
 0.5 us of the ramp at every corner (bias bench), which takes the CMFB's tail inside the 1 us row.
 No change was made for this row itself.
 
+
+More g_m per current in the copies
+----------------------------------
+
+At the four 85 C, high-passive crossings the current bound holds I_B where the g_m loop asks for
+more, and code 31 reaches only 70 to 72 MHz. A candidate raises g_m per current: the six output
+copies and the loop's replica pair 1.5 times wider (w = 13.5 um, l = 1 um), so that both run
+nearer moderate inversion at the same density (doc/attempts/cutoff_wider_copies.patch). It was
+run with every cell as its schematic (``signoff sim signoff/crossings.toml ac headroom
+--schematic`` and ``signoff sim signoff/robfilt.toml ac --schematic`` on a scratch copy). The
+same runs of the present cells on their schematics read 71.97 to 73.49 MHz at code 31 at those
+four crossings.
+
+- The cutoff trims to 79.17 to 81.31 MHz at all sixteen crossings and to 79.48 to 80.21 MHz at
+  the locked corners. The four hot, high-passive crossings trim at codes 27 and 28 with three or
+  four codes to spare; ff_1v98_m40_high keeps four and every other crossing at least five.
+- The largest code step grows to 4.55% (4.29% before on the same schematic runs).
+- Headroom at code 31 fails at all six 1.62 V crossings. The limiter's reference cascode reads
+  -70 mV where the bound no longer acts, because it leaves saturation when the limiter is off.
+  INT1's CMFB trim sources read 33.2 mV at ss_1v62_85_low, where I_B sits at the bound.
+
+Not kept, because it fails the headroom row. It was not run for THD, power, noise, excess phase,
+the parasitic share or the count, and the layout was not redrawn for it. A keepable form would
+retune the bound for the wider copies and take the limiter's cascode out of the headroom check
+while the limiter is off. The cutoff, drift and trim_spare rows stay in signoff/pending.
+
+The trim sources' margin follows from the copies alone being wider: at the diode's V_GS they carry
+1.5 times their former share of I_B out of the next nodes, and the CMFB's trim pair makes up the
+balance. Scaling every device on the nodes and on VBN by the same 1.5 (diodes, cross pair, CMFB
+sense, the node replica and its shares) keeps those ratios, but at a held g_m I_B then falls to
+about 0.67 times, and the THD at mid code, 0.522% at ff_1v98_m40_high now, would rise with the
+square of the signal over I_B to about 1.2% against the 1% row, while the larger gates add to the
+nodes' capacitance and take back part of the codes gained. That estimate is analysis only; the
+scaled circuit was not run.
+
+The current bound at 160 and 192 uA
+-----------------------------------
+
+The bound is the limiter's reference sink (xln and xlc in the bias); widening it from its present
+fingers to nf = 20 and nf = 24 puts the bound near 160 and 192 uA. Both were run on scratch copies
+of commit 79b0c23 (``signoff sim signoff/crossings.toml ac headroom``, extracted integrator).
+
+- At 160 uA the four 85 C, high-passive crossings still trim at code 31, at 72.56 to 75.76 MHz, and
+  headroom at code 31 fails at ss_1v62_m40_low (10.7 mV) and reads 40.3 to 42.4 mV at the ff,
+  85 C crossings.
+- At 192 uA ss_1v98_85_high and ff_1v98_85_high trim to 78.5 to 78.7 MHz, but ss_1v62_85_high and
+  ff_1v62_85_high trim at codes 20 and 21 to only 72.5 to 72.8 MHz: above those codes the cutoff
+  falls, because at 1.62 V the copies leave saturation and their g_m flattens with more current.
+  Headroom reads -25.1 to 60.6 mV and fails at five crossings.
+
+These are two values of the one parameter, not a new mechanism: at 1.62 V the self-cascoded copies
+and their PMOS sources do not leave room for the current that 80 MHz needs at 85 C with high MIM,
+whatever the bound. The bound stays at 128 uA.
+
+Smaller integrating capacitors would ask less g_m at every corner instead. For the four hot,
+high-passive crossings to trim at code 29 with code 31 still under the bound, code 31 would have to
+reach 80 x 58 / 56 = 82.9 MHz at the g_m that gives 70.06 MHz now, so the node capacitance would
+have to fall by at least 16%, and with the MIM at about 60% of the node at high passives, the MIMs
+by about 27%. The cold crossings would then trim at 16% less g_m too; with g_m near I_B^0.6 their
+I_B would fall by 22 to 29%, and the THD at mid code, which the model raises about as I_B^-2.4
+near 50 to 60 uA (doc/thd_sweep.rst), would go from 0.522% at ff_1v98_m40_high to about 0.9 to
+1.2% against the 1% row, while INT2's parasitic share, already over its budget, would grow. That
+estimate is analysis only; no smaller capacitor was run.
+
+The count against the cutoff at 27 C and 1.8 V
+----------------------------------------------
+
+``make trim-count`` at commit ac15fa5 (extracted integrator) reads the count's error at -1.14% at
+ff_1v62_m40_low, outside the +-1% that the drift row's window sets aside for the tester's trim,
+and -0.44 to +0.90% at tt and the other three corners. The same corners read -0.62 to +0.90% at
+3b9688d, where TE rose 190 ns later. The cause is the oscillator's frequency over the cutoff,
+0.7303 to 0.7432 over the five corners, about +-0.9% around K, with one count (0.53%) on top, so
+the corner that falls outside depends on where the count's window meets the oscillation. No fix
+has been tried. The ratio follows the passive corner rather than the process (0.7303 and 0.7315
+at low passives, 0.7427 and 0.7432 at high, 0.7368 at tt); its cause in the circuit was not run
+down. The row stands in signoff/pending (trim_count).
+
+The limiter bench under KLU
+---------------------------
+
+``make limiter`` at commit ce5a7ab first stopped at fast_hot, where ngspice's dc sweep of INT3's
+state failed near -0.3 V after gmin and source stepping, and at slow_cold it gave a one-sided
+peak of 5202 I_B. The benches had moved to the KLU solver after the limiter was last run (commit
+ac05c79), and this deck's DC servo on the common mode does not hold its solution under KLU at the
+sweep's far end. The limiter bench now keeps ngspice's default solver, and at every corner and
+crossing the transfer is symmetric to the five digits printed (``make limiter`` at commit a4c9e6c).

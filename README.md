@@ -27,61 +27,57 @@ doc/datasheet.rst is the filter's reference manual: pins, operating conditions, 
 corner and crossing, the code-to-cutoff curve, the count-to-cutoff ratio and the tester's trim
 procedure.
 
-The figures below are those of the g_m-loop bias. They come from `signoff run` on both
-configurations at commit 61c1326 (stopped after ac, thd, count, integ, power and noise had run at
-every corner and crossing), from `signoff sim` of the tran, drift, bias and headroom benches at
-commit 9ea2065, whose cells differ from 61c1326 only in a MIM on VBP that the ac, thd, count and
-integ figures do not depend on, and from `make records` at 9ea2065 for the model. The count errors
-are those runs' counts and cutoffs taken with the K of 9ea2065. In every whole-filter run the
-integrator is the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the
-bias, steering, replica, PF branch and slicer are their schematics. Mismatch rows use the kit's
-mismatch models with fixed seeds. The locked corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C,
-1.62 V, high R and C) and fast_hot (ff, 85 C, 1.98 V, low R and C). The crossings are the sixteen
-combinations of ss or ff, 1.62 or 1.98 V, -40 or 85 C and low or high passives, named
-PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high). The CI run of the final commit prints
-every row again.
+The figures below are those of the g_m-loop bias, from the clean-clone CI run of commit ac15fa5
+(`signoff run` on every configuration, in `.ci/run`). In every whole-filter run the integrator is
+the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the bias, steering,
+replica, PF branch and slicer are their schematics. Mismatch rows use the kit's mismatch models
+with fixed seeds. The locked corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C, 1.62 V, high R
+and C) and fast_hot (ff, 85 C, 1.98 V, low R and C). The crossings are the sixteen combinations of
+ss or ff, 1.62 or 1.98 V, -40 or 85 C and low or high passives, named PROCESS_VDD_TEMP_PASSIVES
+(for example ss_1v62_85_high). The CI run of the final commit prints every row again.
 
 | Figure | Limit | Locked corners: worst (where), range | Crossings: worst (where), range |
 |---|---|---|---|
 | Cutoff after trim (MHz) | 76 to 84 | 79.60 (slow_cold), 79.60 to 80.30; 8 samples at tt 78.97 to 80.99 | 70.06 (ss_1v62_85_high, missed), 70.06 to 80.81 |
-| Cutoff at the code trimmed at 27 C and 1.8 V, project row drift (MHz) | 76.8 to 83.2 | 81.41 (slow_cold), 79.91 to 81.41 | 69.26 (ss_1v62_85_high, missed), 69.26 to 81.41; 78.20 to 81.41 at the other twelve |
+| Cutoff at the code trimmed at 27 C and 1.8 V, project row drift (MHz) | 76.8 to 83.2 | 81.41 (slow_cold), 79.96 to 81.41 | 69.26 (ss_1v62_85_high, missed), 69.26 to 81.41; 78.20 to 81.41 at the other twelve |
 | Codes left on each side of the trim, project row trim_spare | at least 2 | 5 (fast_hot), 5 to 13 | 0 at the four 85 C, high-passive crossings (missed), 4 to 14 elsewhere |
 | Passband ripple (dB) | at most 1.0 | 0.617 (fast_hot), 0.50 to 0.617; samples 0.503 to 0.559 | 0.641 (ss_1v98_85_low), 0.50 to 0.641 |
 | Attenuation at 240 MHz (dB) | at least 26 | 30.54 (tt), 30.54 to 30.80 | 30.45 (ff_1v62_m40_low), 30.45 to 34.04 |
-| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.386 (slow_cold), 0.077 to 0.386; samples 0.066 to 0.122 | 0.522 (ff_1v98_m40_high), 0.064 to 0.522 |
-| Count error (%) | at most 4 | 1.99 (fast_hot), 0.23 to 1.99; samples 0.36 to 0.84 | 1.59 (ss_1v98_85_low), 0.06 to 1.59 at the ten crossings the stopped run reached |
-| Oscillator start (ns) | at most 800 | 196 (slow_cold), 98 to 196 | 270 (ss_1v62_m40_low), 105 to 270 at those ten |
-| Integrator DC gain at the trimmed code (dB) | at least 36 | 48.84 (slow_cold); 7 samples 41.9 to 75.2 | in the CI run |
-| CMFB phase margin, whole filter (deg) | at least 45 | 64.35 (slow_cold); samples 63.2 to 65.0 | in the CI run |
-| Power-up (ns) | at most 1000 | 901.5 (slow_cold), 645.9 (tt) | 948.6 (ss_1v62_m40_low), 485.5 to 948.6 |
+| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.386 (slow_cold), 0.076 to 0.386; samples 0.065 to 0.122 | 0.522 (ff_1v98_m40_high), 0.064 to 0.522 |
+| Count error (%) | at most 4 | 1.34 (fast_hot), 0.36 to 1.34; 4 samples 0.43 to 0.75 | 1.88 (ff_1v62_85_low), 0.11 to 1.88 |
+| Oscillator start (ns) | at most 800 | 197 (slow_cold), 98 to 197 | 270 (ss_1v62_m40_low), 88 to 270 |
+| Integrator DC gain at the trimmed code (dB) | at least 36 | 48.84 (slow_cold); 8 samples 40.08 to 75.20 | 40.38 (ff_1v62_85_high), 40.38 to 57.52 |
+| CMFB phase margin, whole filter (deg) | at least 45 | 58.77 (tt), 58.77 to 64.35; samples at slow_cold 63.05 to 65.03 | 58.06 (ss_1v98_85_low), 58.06 to 65.61 |
+| Power-up (ns) | at most 1000 | 901.1 (slow_cold), 529.6 to 901.1 | 948.6 (ss_1v62_m40_low), 485.1 to 948.6 |
 | Rejection from power-up (dB) | at least 26 | 30.58 (tt), 30.58 to 30.83 | 30.45 (ff_1v62_m40_low), 30.45 to 34.08 |
+| Rejection after a test-mode excursion (dB) | at least 26 | 28.49 (tt) | not run there |
 | Power, mid code, oscillator off (mW) | at most 11 | 8.44 (tt) | not run there |
 | Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 16.87 (tt) | not run there |
 | Headroom at code 31, project row (mV) | at least 50 | not run there | 54.6 (ss_1v62_m40_low), 54.6 to 66.4 at the six 1.62 V crossings it runs at |
-| g_m loop phase margin, project row bias_pm (deg) | at least 45 | 54.1 (fast_hot), 54.1 to 63.6 | 48.8 (ss_1v98_m40_low) |
-| Bias start-up from 100 ns and 10 us ramps, project rows | at most 1000 ns, 5 us | 515 ns (slow_cold), settled at the 10 us ramp's end | 454 ns (ff_1v62_m40_high), settled at the ramp's end |
+| g_m loop phase margin, project row bias_pm (deg) | at least 45 | 54.1 (fast_hot), 54.1 to 63.6 | 48.8 (ss_1v98_m40_low), 48.8 to 63.8 |
+| Bias start-up from 100 ns and 10 us ramps, project rows | at most 1000 ns, 5 us | 515 ns (slow_cold), settled at the 10 us ramp's end | 515 ns (ss_1v62_m40_high), settled at the ramp's end |
 | g_m R against 27 C, project row gmr_drift (%) | at most 1 | 13.2 (fast_hot, missed) | 16.3 (ff_1v62_m40_low, missed), 8.0 to 16.3 |
 | Model cutoff against transistors (%) | at most 3 | 1.09 (slow_cold), 0.75 to 1.09 | 1.19 (ss_1v62_85_low), 0.46 to 1.19 |
 | Logic bench, failed checks | 0 | 0 in 62 cases | not run there |
 | Counter outputs unknown after reset | 0 | 0 | not run there |
-| Counter setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.906 (slow), 0.157 (fast), 0 (commit ac05c79; the logic has not changed) | not run there |
+| Counter setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.906 (slow), 0.157 (fast), 0 | not run there |
 
 signoff/integrator.toml, on the drawn cell alone: DRC and LVS pass, and the lone integrator's DC
-gain from a bias made by the bench is 44.83 dB at slow_cold (run at commit ac05c79); its planted layout fault (a cross
+gain from a bias made by the bench is 44.83 dB at slow_cold (the same CI run); its planted layout fault (a cross
 device's gate strapped to its own side) fails LVS. signoff/robfilt.toml's three planted faults
 are caught: a cross device on its own side (integrator gain), INT2's capacitors drawn at INT1's
 size (cutoff, a figure of the model) and a synchronous osc-domain clear in the counter (logic
 bench). The 100-sample run of the integrator's gain under mismatch at slow_cold (`make mismatch`
-at commit 9ea2065, extracted integrator, g_m-loop bias) has no sample below 36 dB, worst 37.5 dB;
+at commit ce5a7ab, extracted integrator, g_m-loop bias) has no sample below 36 dB, worst 37.5 dB;
 doc/mismatch.rst gives it with the command that made it.
 
 The CMFB margin is the lowest of the lone integrator and of every characteristic locus of the
 whole filter's three loops, opened together in normal and in test mode.
 
-The count's K is 0.42358 MHz per count, used unchanged at every corner. It is the measured cutoff
+The count's K is 0.42411 MHz per count, used unchanged at every corner. It is the measured cutoff
 over the measured oscillator frequency times the 3.2 us window, taken from one trimmed typical run
-of the count bench (the count bench at tt in `signoff run signoff/robfilt.toml` at commit 61c1326,
-extracted integrator: code 13, cutoff 80.2952 MHz, oscillator 59.2381 MHz), so the count's
+of the count bench (the count bench as at commit 3b9688d, and the same oscillator frequency within 0.001% at ac15fa5, by `signoff sim signoff/robfilt.toml count --corner tt`,
+extracted integrator: code 13, cutoff 80.2952 MHz, oscillator 59.1649 MHz), so the count's
 quantisation enters only once.
 
 ## Blocks
@@ -136,10 +132,10 @@ own Python. .ci/run makes the same installs.
 | `make test` | builds the counter library and runs the unit tests (measurement code, counter in d_cosim) |
 | `make signoff` | the whole sign-off run |
 | `make devices` | device data of the integrator, written to doc/devices.rst |
-| `make mismatch` | 100 fixed seeds of the integ bench at slow_cold, summarised into doc/mismatch.rst (about 10 minutes on 8 cores, not in CI) |
+| `make mismatch` | 100 fixed seeds of the integ bench at slow_cold, summarised into doc/mismatch.rst (about 4 minutes on 8 cores, not in CI) |
 | `make logic` | the counter's self-checking bench and its reset test, in Icarus |
 | `make flow` | the counter through the stock OpenROAD flow on sky130_fd_sc_hd, into build/flow, with its slack and violations (about a minute) |
-| `make records` | the model beside the transistors at every corner and crossing, the code-to-cutoff curves and the noise spectrum, written to doc/records.rst with the datasheet's plots (about 5 minutes on 8 cores, not in CI) |
+| `make records` | the model beside the transistors at every corner and crossing, the code-to-cutoff curves and the noise spectrum, written to doc/records.rst with the datasheet's plots (about 4 minutes on 8 cores, not in CI) |
 | `make limiter` | the PF branch's DC transfer at every corner and crossing, written to doc/limiter.rst (about 15 minutes on 2 cores, not in CI) |
 | `make trim-count` | the count bench at 27 C and 1.8 V at tt and at ss and ff with low and high passives, written to doc/trim_count.rst (about 10 minutes on 2 cores, not in CI) |
 | `make thd-sweep` | THD against I_B from the model's large-signal form, written to doc/thd_sweep.rst (seconds, not in CI) |
@@ -150,19 +146,29 @@ own Python. .ci/run makes the same installs.
 
 The test command is `make test`.
 
-CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 338.8 CPU-minutes of user
-time and 52.0 minutes of wall time at commit 9e495f7 on an 8-core machine, over the 150
-CPU-minute budget; signoff/pending lists it. Before the g_m loop it took 107.7 CPU-minutes and
-17.4 minutes at fad3fd9. doc/ci_cost.rst gives each bench's cost and figures of the earlier runs.
+CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 51.4 CPU-minutes of user
+time and 15.8 minutes of wall time at commit ac15fa5 on an 8-core AMD EPYC machine, with four
+sign-off runs side by side, inside the 150 CPU-minute budget. At commit c55f529, whose benches in
+CI are those of ac15fa5, another 8-core machine about a quarter slower took 69.3 CPU-minutes and
+21.4 minutes of wall time, with the same verdicts and figures. The cost depends on the machine: at
+commit 3b9688d, whose benches differ from ac15fa5's only in the count's start and the tones'
+length, a slower 8-core machine took 175.5 CPU-minutes and 52.4 minutes of wall time, over the
+budget. On a 2-core machine of that speed the run would need about 90 minutes of wall time (its
+user time over two cores; not run on such a machine). doc/ci_cost.rst gives each bench's cost and
+figures.
 
 ## Open items
 
 signoff/pending lists every row and part not met or not built, with its reason. With the g_m
 loop, the cutoff, the drift row and the codes to spare are missed only at the four 85 C,
 high-passive crossings, where the current bound that keeps the headroom at code 31 holds the
-cutoff near 70 MHz; the typical part at 85 C reads 74.55 MHz for the same reason. g_m R against
+cutoff near 70 MHz; the typical part at 85 C reads 74.55 MHz for the same reason, and with IREF
+at 9 uA it trims at 85 C to only 74.48 MHz, because the bound follows IREF. g_m R against
 27 C misses its 1% row at every corner, the tuning range's steps reach 4.37%, and the mid-code
-I_B floor of the design review is not met. The power-up at the cold crossings is met now. Three
+I_B floor of the design review is not met, and the count against the cutoff at 27 C and 1.8 V
+reads -1.14% at one of the five corners that `make trim-count` runs (at commits ac15fa5 and 81f5d9f, extracted
+integrator), outside its 1% share. The
+power-up at the cold crossings is met now. Three
 budgets of the plan are still not met (INT2's parasitic share, INT3's mode capacitance and the
 excess phase spread), each with three recorded attempts kept as patches in doc/attempts, and the
 list holds two weaknesses found in the benches.
