@@ -5,7 +5,7 @@ import numpy as np
 from robfilt import bench, measure
 
 # f_c / (f_osc x 3.2 us) of one trimmed typical run, used unchanged at every corner:
-# signoff sim signoff/robfilt.toml count --corner tt (in signoff run at commit ac15fa5), code 13,
+# signoff sim signoff/robfilt.toml count --corner tt at commit 2b8e8b2, code 13,
 # f_c 80.2952 MHz, f_osc 59.1650 MHz
 K_MHZ_PER_COUNT = 0.42411
 

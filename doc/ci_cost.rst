@@ -44,6 +44,11 @@ A clean clone's ``time bash .ci/run`` with an empty HOME on an 8-core machine:
      - 21.4
      - crossings OPEN (cutoff, trim_spare, drift, gmr_drift), integrator PASS, robfilt OPEN
        (gmr_drift)
+   * - 2b8e8b2 (the same benches on main, on a machine of c55f529's speed)
+     - 64.1
+     - 19.8
+     - crossings OPEN (cutoff, trim_spare, drift, gmr_drift), integrator PASS, robfilt OPEN
+       (gmr_drift)
 
 The run at fcf6ec8 shared the machine with up to four other simulations for part of its time, so
 its wall time and the run folders' seconds below are inflated by about a quarter. Its user time
@@ -71,6 +76,23 @@ that machine the count at tt took 60.5 s of user time by ``signoff sim`` at c55f
 ac15fa5, so the rise from 51.4 to 69.3 CPU-minutes is about what the machine's speed gives. On a
 2-core machine of that speed the run would need about 35 minutes of wall time (not run on such a
 machine).
+
+The run at 2b8e8b2 ran alone on an 8-core AMD EPYC machine on which the count at tt took 60.1 s of
+user time by ``signoff sim`` at 2b8e8b2, as on the machine of c55f529. Every verdict and every
+figure in the README's table came out as in the run at ac15fa5. On a 2-core machine of that speed
+the run would need about 33 minutes of wall time (not run on such a machine).
+
+Commits not in main's history
+-----------------------------
+
+The commits 3b9688d, 79b0c23, ac440c9, ac15fa5 and c55f529 named on this page, and ce5a7ab named
+in doc/failures.rst, are not in main's history and cannot be checked out. Their line of work
+reached main after afa35bd as commits 862a873 (the benches), 642a45d (the limiter bench) and
+2b8e8b2 (documents and signoff/pending). Their runs are kept here as they were recorded. The runs
+that the documents cite for the present circuit were repeated at 2b8e8b2: ``make records``,
+``make mismatch``, ``make trim-count``, ``make limiter``, the count at tt behind K, the count at
+the sixteen crossings, the ac runs with IREF moved, and a clean-clone CI run. Each gave the same
+figures to the printed digits as the earlier run it replaces.
 
 First round, fcf6ec8 to fad3fd9
 -------------------------------
@@ -212,8 +234,8 @@ read the oscillator at 59.051 MHz against 59.165 MHz. With K retaken at 0.6 ns (
 ff_1v62_m40_high. The count went back to 0.4 ns and K to 0.42411 on a reading of that run as a
 larger warp at one corner; the counts show it was not: the four crossings read the same counts
 at both caps (187, 192, 190 and 189), so their errors moved with K alone, and at 0.4 ns they read
--1.14 to +0.90% (doc/trim_count.rst at ac15fa5). Neither cap holds all five corners within 1%,
-for the reason signoff/pending gives under trim_count. The count stays at 0.4 ns, whose warp is
+-1.14 to +0.90% (doc/trim_count.rst, at ac15fa5 and again at 2b8e8b2). Neither cap holds all five
+corners within 1%, for the reason signoff/pending gives under trim_count. The count stays at 0.4 ns, whose warp is
 the smaller, and CI's run at ac15fa5 ran it there. For the code sweeps' operating points,
 nodesets from a first operating point did not spare gmin stepping, and a gmin factor of
 100 saved 7% of the iterations with the same responses; not kept.

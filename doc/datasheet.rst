@@ -114,11 +114,11 @@ Results
 -------
 
 The figures come from ``signoff run`` on signoff/robfilt.toml and signoff/crossings.toml in the
-clean-clone CI run of commit ac15fa5. In every run the integrator is the drawn cell, extracted from
+clean-clone CI run of commit 2b8e8b2. In every run the integrator is the drawn cell, extracted from
 its layout with capacitance only, and the bias (the g_m loop), steering, replica, PF branch and
 slicer are their schematics. Every figure is taken at the code that the bench's own trim picks at
 that corner. The model's error in the same tables comes from the model bench of those runs, and
-doc/records.rst (make records at commit ce5a7ab) sets the model beside the transistors at every
+doc/records.rst (make records at commit 2b8e8b2) sets the model beside the transistors at every
 corner and crossing.
 
 At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and C; fast_hot: ff,
@@ -473,7 +473,7 @@ Code to cutoff
 The model's cutoff at every code rises from 52.5 MHz at code 0 to 91.0 MHz at code 31 at tt, from
 43.3 to 96.1 MHz at slow_cold and from 67.1 to 82.9 MHz at fast_hot. Over the corners and
 crossings the model and the whole filter's ac sweep agree within 1.8% at every code. doc/records.rst
-gives the curve at every corner and crossing, from ``make records`` at commit ce5a7ab.
+gives the curve at every corner and crossing, from ``make records`` at commit 2b8e8b2.
 
 .. image:: response.png
 
@@ -503,10 +503,9 @@ The cutoff is inferred from the count as
 
 K is fixed once, as the measured cutoff over the measured oscillator frequency times 3.2 us, from
 one trimmed typical run of the count bench (``signoff sim signoff/robfilt.toml count --corner tt``
-with the bench as at commit 3b9688d, extracted integrator, code 13: cutoff 80.2952 MHz,
-oscillator 59.1649 MHz; the CI run of commit ac15fa5, with TE raised 190 ns earlier, reads the
-oscillator at 59.1650 MHz there). The same K is used at every corner, so the count error in the tables
-includes the spread of the oscillator ratio. A trimmed part reads near 189 counts (80 MHz / K),
+at commit 2b8e8b2, extracted integrator, code 13: cutoff 80.2952 MHz, oscillator 59.1650 MHz).
+The same K is used at every corner, so the count error in the tables includes the spread of the
+oscillator ratio. A trimmed part reads near 189 counts (80 MHz / K),
 and one count is 0.53% of the cutoff.
 
 Cutoff over temperature after one trim
@@ -564,7 +563,7 @@ Trim procedure
 
 The tester trims each part from the count alone, once, at 27 C and 1.8 V. The count's own error
 there is budgeted at +-1%, and the cutoff then holds over temperature and supply as given under
-"Cutoff over temperature after one trim". ``make trim-count`` at commits ac15fa5 and 81f5d9f (doc/trim_count.rst,
+"Cutoff over temperature after one trim". ``make trim-count`` at commit 2b8e8b2 (doc/trim_count.rst,
 extracted integrator) reads the count's error at -1.14% at ff_1v62_m40_low, outside that budget,
 and from -0.44 to +0.90% at tt and the other three corners it runs; signoff/pending lists it.
 
@@ -617,13 +616,13 @@ fed 10% off in IREF therefore trims at nearly the same code:
      - 3.96
 
 The figures come from the ac bench at tt (``signoff sim signoff/robfilt.toml ac --corner tt --at
-iref_ua=9,10,11`` at commit ce5a7ab, extracted integrator, other blocks schematic). The largest
+iref_ua=9,10,11`` at commit 2b8e8b2, extracted integrator, other blocks schematic). The largest
 step of 4.03% at 9 uA is above the tuning range's 4%, a part of the tuning_range item in
 signoff/pending.
 
 At 85 C the bound acts. It is mirrored from IREF, so it moves with IREF, and at tt the trim runs
 out at code 31 with 74.48, 76.78 and 78.70 MHz at 9, 10 and 11 uA (the same bench with ``--at
-temp=85`` at commit 07ad677). A part fed 9 uA is then below the specification's 76 MHz, a miss
+temp=85`` at commit 2b8e8b2). A part fed 9 uA is then below the specification's 76 MHz, a miss
 listed in signoff/pending (iref_low_tt_85). No run moves IREF at the other corners or crossings.
 
 Counter

@@ -170,11 +170,11 @@ covers it, or says that none does yet.
        tail's headroom it read 0.25 to 0.35 I_B, over the budget. The crossed damping mirrors
        were widened from 3 to 3.35 um, and the swing reads 0.168 to 0.275 I_B (count,
        crossings run at commit ac05c79, extracted integrator), and 0.172 to 0.275 I_B with the
-       g_m-loop bias (``signoff sim signoff/crossings.toml count`` at commit ce5a7ab, extracted
+       g_m-loop bias (``signoff sim signoff/crossings.toml count`` at commit 2b8e8b2, extracted
        integrator).
      - count amplitude_ib and osc_ratio at every corner and crossing, CI runs; the limiter's DC
        transfer (tests/cases/pf_branch_tb.sp through the limiter bench, ``make limiter``,
-       doc/limiter.rst, commit a4c9e6c) at every corner and crossing: knees at 0.16 to 0.19 I_B,
+       doc/limiter.rst, commit 2b8e8b2) at every corner and crossing: knees at 0.16 to 0.19 I_B,
        and the describing function's zero at 0.15 to 0.25 I_B, near where the swing settles.
    * - D4
      - A triode lead at the diode's length tracks the diode's g_m, not the copies', so its
@@ -322,9 +322,9 @@ covers it, or says that none does yet.
      - User time of ``time bash .ci/run`` on a clean clone with an empty HOME: 107.7 CPU-minutes
        at commit fad3fd9 (278.6 at fcf6ec8), in the README and doc/ci_cost.rst. On a slower
        machine, after the g_m loop: 338.8 at 9e495f7 and, after a second round of cuts, 175.5 at
-       3b9688d, over the 150 CPU-minute budget. On a faster 8-core machine 51.4 at ac15fa5, and 69.3
-       at c55f529 on one about a quarter slower than that, inside it; on a machine as slow as the 3b9688d one these benches would still be over it (not run
-       there).
+       3b9688d, over the 150 CPU-minute budget. On faster 8-core machines 51.4 at ac15fa5 and 64.1
+       at 2b8e8b2, inside it (3b9688d and ac15fa5 are not in main's history, doc/ci_cost.rst). On a
+       machine as slow as the 3b9688d one these benches would still be over it (not run there).
    * - W4
      - IREF at 9 and 11 uA moves the trim at tt from code 16 to 20 and 13, and at tt, 85 C with
        9 uA the top code reads 75.5 MHz.
@@ -333,7 +333,7 @@ covers it, or says that none does yet.
        and the bound. The bound is mirrored from IREF, so it falls with IREF. Not met at 85 C:
        the top code reads 74.48 MHz there with 9 uA (signoff/pending, iref_low_tt_85).
      - ``signoff sim signoff/robfilt.toml ac --corner tt --at iref_ua=9,10,11`` at commit
-       ce5a7ab: codes 12, 13 and 13, and with ``--at temp=85`` at commit 07ad677 code 31 at
+       2b8e8b2: codes 12, 13 and 13, and with ``--at temp=85`` at the same commit code 31 at
        74.48, 76.78 and 78.70 MHz (extracted integrator, other blocks schematic). No other corner
        moves IREF.
    * - W5
@@ -372,7 +372,7 @@ covers it, or says that none does yet.
      - The count's error at 27 C and 1.8 V budgeted at +-1% and set aside in the drift row's window
        of 76.8 to 83.2 MHz. Not met at one corner: -1.14% at ff_1v62_m40_low (signoff/pending,
        trim_count).
-     - ``make trim-count`` at commits ac15fa5 and 81f5d9f, the same figures, doc/trim_count.rst.
+     - ``make trim-count`` at commit 2b8e8b2, doc/trim_count.rst.
    * - Y5
      - Mid-code I_B falls to about 55 to 60 uA at -40 C with high R, so the THD margin halves.
      - moderate

@@ -743,7 +743,8 @@ The current bound at 160 and 192 uA
 
 The bound is the limiter's reference sink (xln and xlc in the bias); widening it from its present
 fingers to nf = 20 and nf = 24 puts the bound near 160 and 192 uA. Both were run on scratch copies
-of commit 79b0c23 (``signoff sim signoff/crossings.toml ac headroom``, extracted integrator).
+of commit 79b0c23 (not in main's history, doc/ci_cost.rst; ``signoff sim signoff/crossings.toml ac
+headroom``, extracted integrator).
 
 - At 160 uA the four 85 C, high-passive crossings still trim at code 31, at 72.56 to 75.76 MHz, and
   headroom at code 31 fails at ss_1v62_m40_low (10.7 mV) and reads 40.3 to 42.4 mV at the ff,
@@ -770,22 +771,22 @@ estimate is analysis only; no smaller capacitor was run.
 The count against the cutoff at 27 C and 1.8 V
 ----------------------------------------------
 
-``make trim-count`` at commit ac15fa5 (extracted integrator) reads the count's error at -1.14% at
-ff_1v62_m40_low, outside the +-1% that the drift row's window sets aside for the tester's trim,
-and -0.44 to +0.90% at tt and the other three corners. The same corners read -0.62 to +0.90% at
-3b9688d, where TE rose 190 ns later. The cause is the oscillator's frequency over the cutoff,
-0.7303 to 0.7432 over the five corners, about +-0.9% around K, with one count (0.53%) on top, so
-the corner that falls outside depends on where the count's window meets the oscillation. No fix
-has been tried. The ratio follows the passive corner rather than the process (0.7303 and 0.7315
-at low passives, 0.7427 and 0.7432 at high, 0.7368 at tt); its cause in the circuit was not run
-down. The row stands in signoff/pending (trim_count).
+``make trim-count`` at commit 2b8e8b2 (extracted integrator) reads the count's error at -1.14% at
+ff_1v62_m40_low, outside the +-1% that the drift row's window sets aside for the tester's trim, and
+-0.44 to +0.90% at tt and the other three corners. The same corners read -0.62 to +0.90% at 3b9688d
+(a commit not in main's history, doc/ci_cost.rst), where TE rose 190 ns later. The cause is the
+oscillator's frequency over the cutoff, 0.7303 to 0.7432 over the five corners, about +-0.9% around
+K, with one count (0.53%) on top, so the corner that falls outside depends on where the count's
+window meets the oscillation. No fix has been tried. The ratio follows the passive corner rather
+than the process (0.7303 and 0.7315 at low passives, 0.7427 and 0.7432 at high, 0.7368 at tt); its
+cause in the circuit was not run down. The row stands in signoff/pending (trim_count).
 
 The limiter bench under KLU
 ---------------------------
 
-``make limiter`` at commit ce5a7ab first stopped at fast_hot, where ngspice's dc sweep of INT3's
-state failed near -0.3 V after gmin and source stepping, and at slow_cold it gave a one-sided
-peak of 5202 I_B. The benches had moved to the KLU solver after the limiter was last run (commit
+``make limiter`` at commit ce5a7ab (not in main's history, doc/ci_cost.rst) first stopped at
+fast_hot, where ngspice's dc sweep of INT3's state failed near -0.3 V after gmin and source
+stepping, and at slow_cold it gave a one-sided peak of 5202 I_B. The benches had moved to the KLU solver after the limiter was last run (commit
 ac05c79), and this deck's DC servo on the common mode does not hold its solution under KLU at the
 sweep's far end. The limiter bench now keeps ngspice's default solver, and at every corner and
-crossing the transfer is symmetric to the five digits printed (``make limiter`` at commit a4c9e6c).
+crossing the transfer is symmetric to the five digits printed (``make limiter`` at commit 2b8e8b2).

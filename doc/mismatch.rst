@@ -2,7 +2,7 @@ Integrator gain under mismatch
 ==============================
 
 This page is written by ``make mismatch`` (robfilt/mismatch.py) from the run ``signoff sim signoff/robfilt.toml integ --corner slow_cold --samples 100 --out build/mismatch``
-at commit ce5a7ab, with every cell with a layout extracted from it (capacitance only), and bias_dac, steer, replica, pf_branch, slicer on their schematics. Each of the 100 fixed seeds draws the kit's
+at commit 2b8e8b2, with every cell with a layout extracted from it (capacitance only), and bias_dac, steer, replica, pf_branch, slicer on their schematics. Each of the 100 fixed seeds draws the kit's
 mismatch models for every device of the filter. The integ bench trims each sample itself and
 measures the lone integrator at that code, at slow_cold, against the 36 dB row.
 

@@ -19,7 +19,7 @@ NAMES = ("code", "rest_ua", "g0", "knee_neg", "knee_pos", "peak_neg", "peak_pos"
 
 # the count bench's swing from signoff sim signoff/crossings.toml count at commit COUNT_RUN
 # (extracted integrator)
-COUNT_RUN = "ce5a7ab"
+COUNT_RUN = "2b8e8b2"
 COUNT_LOW, COUNT_HIGH, COUNT_HOT_LOW, COUNT_HOT_HIGH = 0.172, 0.275, 0.241, 0.275
 BUDGET_LOW, BUDGET_HIGH = 0.15, 0.3
 

@@ -27,7 +27,7 @@ doc/datasheet.rst is the filter's reference manual: pins, operating conditions, 
 corner and crossing, the code-to-cutoff curve, the count-to-cutoff ratio and the tester's trim
 procedure.
 
-The figures below are those of the g_m-loop bias, from the clean-clone CI run of commit ac15fa5
+The figures below are those of the g_m-loop bias, from the clean-clone CI run of commit 2b8e8b2
 (`signoff run` on every configuration, in `.ci/run`). In every whole-filter run the integrator is
 the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the bias, steering,
 replica, PF branch and slicer are their schematics. Mismatch rows use the kit's mismatch models
@@ -68,7 +68,7 @@ device's gate strapped to its own side) fails LVS. signoff/robfilt.toml's three 
 are caught: a cross device on its own side (integrator gain), INT2's capacitors drawn at INT1's
 size (cutoff, a figure of the model) and a synchronous osc-domain clear in the counter (logic
 bench). The 100-sample run of the integrator's gain under mismatch at slow_cold (`make mismatch`
-at commit ce5a7ab, extracted integrator, g_m-loop bias) has no sample below 36 dB, worst 37.5 dB;
+at commit 2b8e8b2, extracted integrator, g_m-loop bias) has no sample below 36 dB, worst 37.5 dB;
 doc/mismatch.rst gives it with the command that made it.
 
 The CMFB margin is the lowest of the lone integrator and of every characteristic locus of the
@@ -76,8 +76,8 @@ whole filter's three loops, opened together in normal and in test mode.
 
 The count's K is 0.42411 MHz per count, used unchanged at every corner. It is the measured cutoff
 over the measured oscillator frequency times the 3.2 us window, taken from one trimmed typical run
-of the count bench (the count bench as at commit 3b9688d, and the same oscillator frequency within 0.001% at ac15fa5, by `signoff sim signoff/robfilt.toml count --corner tt`,
-extracted integrator: code 13, cutoff 80.2952 MHz, oscillator 59.1649 MHz), so the count's
+of the count bench (`signoff sim signoff/robfilt.toml count --corner tt` at commit 2b8e8b2,
+extracted integrator: code 13, cutoff 80.2952 MHz, oscillator 59.1650 MHz), so the count's
 quantisation enters only once.
 
 ## Blocks
@@ -146,16 +146,15 @@ own Python. .ci/run makes the same installs.
 
 The test command is `make test`.
 
-CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 51.4 CPU-minutes of user
-time and 15.8 minutes of wall time at commit ac15fa5 on an 8-core AMD EPYC machine, with four
-sign-off runs side by side, inside the 150 CPU-minute budget. At commit c55f529, whose benches in
-CI are those of ac15fa5, another 8-core machine about a quarter slower took 69.3 CPU-minutes and
-21.4 minutes of wall time, with the same verdicts and figures. The cost depends on the machine: at
-commit 3b9688d, whose benches differ from ac15fa5's only in the count's start and the tones'
-length, a slower 8-core machine took 175.5 CPU-minutes and 52.4 minutes of wall time, over the
-budget. On a 2-core machine of that speed the run would need about 90 minutes of wall time (its
-user time over two cores; not run on such a machine). doc/ci_cost.rst gives each bench's cost and
-figures.
+CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 64.1 CPU-minutes of user time
+and 19.8 minutes of wall time at commit 2b8e8b2 on an 8-core AMD EPYC machine, with four sign-off
+runs side by side, inside the 150 CPU-minute budget. The cost depends on the machine. The benches of
+commit ac15fa5, which differ from these only in comments and in how drift calls its trim sweep, took
+51.4 CPU-minutes on a faster machine. At commit 3b9688d, whose benches differ from ac15fa5's only in
+the count's start and the tones' length, a slower 8-core machine took 175.5 CPU-minutes and 52.4
+minutes of wall time, over the budget. On a 2-core machine of that speed the run would need about 90
+minutes of wall time (its user time over two cores; not run on such a machine). Neither commit is in
+main's history. doc/ci_cost.rst gives each bench's cost and figures.
 
 ## Open items
 
@@ -166,7 +165,7 @@ cutoff near 70 MHz; the typical part at 85 C reads 74.55 MHz for the same reason
 at 9 uA it trims at 85 C to only 74.48 MHz, because the bound follows IREF. g_m R against
 27 C misses its 1% row at every corner, the tuning range's steps reach 4.37%, and the mid-code
 I_B floor of the design review is not met, and the count against the cutoff at 27 C and 1.8 V
-reads -1.14% at one of the five corners that `make trim-count` runs (at commits ac15fa5 and 81f5d9f, extracted
+reads -1.14% at one of the five corners that `make trim-count` runs (at commit 2b8e8b2, extracted
 integrator), outside its 1% share. The
 power-up at the cold crossings is met now. Three
 budgets of the plan are still not met (INT2's parasitic share, INT3's mode capacitance and the
