@@ -80,9 +80,8 @@ def main():
         wave = columns[2 * index + 1]
         # against the operating point, so a slow tail counts; a node never inside reads SETTLED_AT
         startup = max(startup, settle_time(time[time <= SETTLED_AT], wave[time <= SETTLED_AT], settled[index], 0))
-        before = time > STEP_AT
-        after = wave[-1]
-        recovery = max(recovery, settle_time(time[before], wave[before], after, STEP_AT) - STEP_AT)
+        stepped = time > STEP_AT
+        recovery = max(recovery, settle_time(time[stepped], wave[stepped], wave[-1], STEP_AT) - STEP_AT)
 
     out_time, out_wave = measure.read_wrdata(bench.folder() / "tran_out.txt", 2)
     print(f"code = {code}")
