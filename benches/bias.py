@@ -150,8 +150,8 @@ def deck(cell, supply, header=None, code=bench.MID_CODE):
         "vipf ipf hold dc 0",
 
         # probe copy
-        "xprobe probex vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58",
-        "xprobec probed vbnc probex vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        "xprobe probex vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3",
+        "xprobec probed vbnc probex vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.2 ad=2.784 as=2.784 pd=19.9 ps=19.9",
         "vprobe probed 0 dc 0.9",
 
         # filter's gates
@@ -249,10 +249,21 @@ def active_loop(responses):
     """Name and crossings of the loop whose gain exceeds one at the lowest frequency.
 
     Below the bound only the g_m loop has gain and the limiter is off; above it the limiter holds
-    the current and the g_m loop's gain falls under one. Raises ValueError if neither or both do.
+    the current and the g_m loop's gain falls under one. Just under the bound at 85 C and 1.62 V
+    the g_m loop's gain can fall under one before the limiter turns on. Where neither loop's gain
+    reaches one at any frequency there is no crossing, and (None, []) is returned. Raises
+    ValueError if both loops have gain at the lowest frequency, or if neither has but one of them
+    reaches one higher up.
     """
-    active = [name for name, (freq, real, imag) in responses.items() if abs(real[0] + 1j * imag[0]) > 1]
-    if len(active) != 1:
+    magnitudes = {name: np.abs(np.asarray(real) + 1j * np.asarray(imag))
+                  for name, (freq, real, imag) in responses.items()}
+    active = [name for name, magnitude in magnitudes.items() if magnitude[0] > 1]
+    if not active:
+        peaking = [name for name, magnitude in magnitudes.items() if magnitude.max() >= 1]
+        if peaking:
+            raise ValueError(f"no loop has gain at the lowest frequency, but {', '.join(peaking)} reaches one higher up")
+        return None, []
+    if len(active) > 1:
         raise ValueError(f"{len(active)} loops have gain at the lowest frequency")
     return active[0], loop_crossings(*responses[active[0]])
 
@@ -286,8 +297,10 @@ def main():
     operating = results["own", bench.MID_CODE]["idd"]
 
     margins = loop_gain()
-    worst_code, (ugf, pm) = min(((code, crossing) for code in CODES for crossing in margins[code][1]),
-                                key=lambda each: each[1][1])
+    crossings = [(code, crossing) for code in CODES for crossing in margins[code][1]]
+    if not crossings:
+        raise bench.SimulationError("no loop gain crosses unity at any code")
+    worst_code, (ugf, pm) = min(crossings, key=lambda each: each[1][1])
     starts = startup(operating)
 
     for code in CODES:
@@ -304,10 +317,11 @@ def main():
         if len(margins[code][1]) > 1:
             print(f"* code {code}: the loop gain crosses unity {len(margins[code][1])} times, pm_deg takes the worst")
     for code in CODES:
-        loop, crossings = margins[code]
-        listed = ", ".join(f"{at / 1e6:.3g} MHz at {margin:.1f} deg" for at, margin in crossings)
+        loop, found = margins[code]
+        listed = (f"{loop} loop crossings " + ", ".join(f"{at / 1e6:.3g} MHz at {margin:.1f} deg" for at, margin in found)
+                  if loop else "neither loop reaches unity gain")
         print(f"* code {code}: gm R {own[code]:.4f} (27 C: {reference[code]:.4f}), "
-              f"ib {results['own', code]['ib'] * 1e6:.2f} uA, {loop} loop crossings {listed}")
+              f"ib {results['own', code]['ib'] * 1e6:.2f} uA, {listed}")
     print(f"startup_fast_ns = {starts['fast'][0] * 1e9:.1f}")
     print(f"startup_slow_us = {starts['slow'][0] * 1e6:.3f}")
     print(f"idle_ma = {operating * 1e3:.4f}")

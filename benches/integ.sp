@@ -19,10 +19,10 @@ vicm3 icm3 vss 1
 
 * device under test with int3's capacitor and lead
 xdut vdd vss inp inn o1p o1n o2p o2n o3p o3n vbp vbpc vbnc vbx icm cmg integrator
-xcp inp mp sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xcn inn mn sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xlp mp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
-xln mn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
+xcp inp mp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcn inn mn sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xlp mp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=270 l=2 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.5
+xln mn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=270 l=2 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.5
 cwp inp vss 20f
 cwn inn vss 20f
 
@@ -77,7 +77,7 @@ let dc_gain_db = gain_db
 let node_g_pct = 100 / gain_lf
 let c_node = b_80 / (2 * pi * 80e6)
 * drawn mim at its nominal 2 fF/um2, 0.15 um edge growth
-let cmim_value = 2e-15 * (22.65 + 0.15)^2
+let cmim_value = 2e-15 * (21.5 + 0.15)^2
 let c_node_ff = c_node * 1e15
 let c_parasitic_ff = (c_node - cmim_value) * 1e15
 let par_share_pct = 100 * (c_node - cmim_value) / c_node

@@ -42,16 +42,16 @@ xm1c icm vbnc m1x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 xdut vdd vss inp inn o1p o1n o2p o2n o3p o3n vbp vbpc vbnc vbx icm icm integrator
 xrp inp mp sky130_fd_pr__res_generic_po w=2 l=4.1
 xrn inn mn sky130_fd_pr__res_generic_po w=2 l=4.1
-xcp mp vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xcn mn vss sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xcp mp vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcn mn vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 cwp inp vss 20f
 cwn inn vss 20f
 
 * the two copies that land on each node in the filter
-xl1p l1p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xl1n l1n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xl2p l2p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xl2n l2n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xl1p l1p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xl1n l1n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xl2p l2p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xl2n l2n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
 xc1p inp vbnc l1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc1n inn vbnc l1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc2p inp vbnc l2p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58

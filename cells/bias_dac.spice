@@ -45,7 +45,7 @@ xfc vbp iref fx vss sky130_fd_pr__nfet_01v8 w={n0} l=0.5 nf={n0} ad={0.29*n0} as
 * share rising with temperature
 * i_b/16 from the node replica's density joins the dac. at a held g_m, i_b rises about 0.5%/k, so
 * this share lifts g_m against r's own +0.05%/k. it needs no cascode, since vbp moves little
-xtcm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtcm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=3.096 ps=3.096
 
 * weighted cells, one finger per unit, steered to vdd when off
 xc0m c0x iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,10 +81,10 @@ xrl vbn glo vss sky130_fd_pr__res_high_po w=1 l={rl}
 
 * replica pair, the copy device under the copy cascode
 * the upper cascode is wider because it carries the larger current
-xqh qhx ghi vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xqhc qh vbnc qhx vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xql qlx glo vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xqlc vbp vbnc qlx vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqh qhx ghi vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xqhc qh vbnc qhx vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=0.2 ad=4.176 as=4.176 pd=29.5 ps=29.5
+xql qlx glo vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xqlc vbp vbnc qlx vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.2 ad=2.784 as=2.784 pd=19.9 ps=19.9
 
 * the upper copy's current turned onto vbp
 * vbp is the loop's one high-impedance node. the filter's gates and xcv on it set the dominant pole
@@ -97,16 +97,17 @@ xpdc qh qh qs vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.75 nf=4 ad=31.32 as=46.9
 xpo os qh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=43.5 pd=203 ps=304.5
 xpoc vbp qh os vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.75 nf=4 ad=31.32 as=46.98 pd=219 ps=328.5
 
-* current bound near 128 ua
-* above it the excess of ib/8 over 16 ua, mirrored twelve times onto qh, pulls the loop back. where
+* current bound near 160 ua
+* above it the excess of ib/8 over 20 ua, mirrored nine times onto qh, pulls the loop back. where
 * the copies cannot reach the asked g_m (hot, slow, low r, top codes) the loop would otherwise run on
-* into a triode state at many times the current
+* into a triode state at many times the current. the bound is where code 31 still leaves every
+* device 50 mv at 85 c and 1.62 v, in both modes
 xlm lmx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.25 l=1 ad=3.84 as=3.84 pd=27.08 ps=27.08
 xlmc lim vbpc lmx vdd sky130_fd_pr__pfet_01v8_lvt w=14.5 l=0.75 ad=4.2 as=4.2 pd=29.58 ps=29.58
-xln lx iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-xlc lim iref lx vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+xln lx iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=5.80 as=5.80 pd=51.60 ps=51.60
+xlc lim iref lx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=5.80 as=5.80 pd=51.60 ps=51.60
 xle lim lim vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlo qh lim vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96
+xlo qh lim vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22
 
 * cascode bias for the pmos sources
 * the uncascoded copy feeds the diode sink, so no loop can rest at zero current
@@ -115,25 +116,26 @@ xad ag ag vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 xas vbpc ag vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * weak diode with a fixed 10 ua on top of i_b/4
 * the fixed share keeps the sources well beyond vdsat at the low codes, where the diode alone gives too little
-xbd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=1 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xbd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xbm bx iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
 xbc vbpc iref bx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
 
 * integrating node replica at 2 ib
-* twice the node, so vbn, which carries the leads' gates, sits at a pole twice as high
+* twice the node, so vbn, which carries the leads' gates, sits at a pole twice as high.
+* a wide cascode, which stays saturated at the bound at 85 c and 1.62 v
 xnm ns vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=212 l=1 nf=2 ad=30.74 as=61.48 pd=213.2 ps=426.3
-xnc vbn vbpc ns vdd sky130_fd_pr__pfet_01v8_lvt w=232 l=0.75 nf=4 ad=33.64 as=39.24 pd=235 ps=281.2
-xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnd2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnd3 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnd4 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnc vbn vbpc ns vdd sky130_fd_pr__pfet_01v8_lvt w=348 l=0.75 nf=6 ad=50.46 as=58.86 pd=352.5 ps=421.8
+xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2 ad=2.784 as=2.784 pd=19.9 ps=19.9
+xnd2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2 ad=2.784 as=2.784 pd=19.9 ps=19.9
+xnd3 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2 ad=2.784 as=2.784 pd=19.9 ps=19.9
+xnd4 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2 ad=2.784 as=2.784 pd=19.9 ps=19.9
 
 * nmos cascode bias at ib/4
-* xkd sets the copies' drains: at 85 c and code 31 they need about 0.37 v
+* one long regular-vt diode. its overdrive rises with current and heat as the copies' v_dsat does,
+* and its threshold over the lvt cascodes' gives the rest, so the copies keep 70 to 140 mv of margin
+* from the cold low codes to the hot bound. a weak-inversion stack here gave 0.3 v cold and none hot
 xkm vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-xkd vbnc vbnc kx vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* wide diode in weak inversion sets the copy devices' drains near 0.4 v at the top code
-xkb kx kx vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xkd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * cross cascode gate, so the cross drains follow the integrating node
 * the follower drops the node replica by one weak vgs, the cascode replica lifts it back.
@@ -143,19 +145,19 @@ xxm vbx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=106 l=4 ad=30.74 as=30.74 pd=2
 xxc vbx vbx xs vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xxf vdd vbn xs vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * follower current: 20 ua from iref, plus what the i_b/4 of xxm leaves over the 3/16 i_b sink
-xxs xs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xxs xs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=2 ad=1.044 as=1.044 pd=7.896 ps=7.896
 xqm qx iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 xqc xs iref qx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 
 * common-mode sinks at ib/8
 * narrow cascodes: their source sits one large vgs below vbnc, so they keep their margin when
 * int3's trim node drops in test mode at -40 c
-xm1m m1x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1c icm1 vbnc m1x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2m m2x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2c icm2 vbnc m2x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3m m3x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3c icm3 vbnc m3x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1m m1x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 ad=0.696 as=0.696 pd=5.496 ps=5.496
+xm1c icm1 vbnc m1x vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.496 ps=5.496
+xm2m m2x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 ad=0.696 as=0.696 pd=5.496 ps=5.496
+xm2c icm2 vbnc m2x vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.496 ps=5.496
+xm3m m3x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 ad=0.696 as=0.696 pd=5.496 ps=5.496
+xm3c icm3 vbnc m3x vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.496 ps=5.496
 
 * test current at ib/16, the whole path gated by te
 * a narrow pmos copy falls in another model bin, so a full-size copy of ib is split over sixteen equal fingers.

@@ -4,37 +4,39 @@
 
 * diodes, l=2 for gds and matching, two fingers per side
 * the pair runs at 3/4 of the copy current: less residual drift, but enough common-mode
-* conductance that the weakest cmfb mode of the coupled filter keeps its margin
-xmdp1 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmdp2 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmdn1 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmdn2 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* conductance that the weakest cmfb mode of the coupled filter keeps its margin.
+* every nmos on the node is wide enough that the g_m of 85 c, 1.62 v and high passives fits
+* under the bias's current bound with 50 mv left on each device
+xmdp1 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=2 ad=2.088 as=2.088 pd=15.1 ps=15.1
+xmdp2 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=2 ad=2.088 as=2.088 pd=15.1 ps=15.1
+xmdn1 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=2 ad=2.088 as=2.088 pd=15.1 ps=15.1
+xmdn2 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=2 ad=2.088 as=2.088 pd=15.1 ps=15.1
 
 * cross pair cancels the diode gm
-* 3.75% wider than the diode for the drain voltage it loses under its cascode
-xmxp1 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
-xmxp2 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
-xmxn1 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
-xmxn2 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6.225 l=2 ad=1.81 as=1.81 pd=13.03 ps=13.03
+* 4.4% wider than the diode for the drain voltage it loses under its cascode
+xmxp1 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.515 l=2 ad=2.179 as=2.179 pd=15.61 ps=15.61
+xmxp2 cxp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.515 l=2 ad=2.179 as=2.179 pd=15.61 ps=15.61
+xmxn1 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=7.515 l=2 ad=2.179 as=2.179 pd=15.61 ps=15.61
+xmxn2 cxn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=7.515 l=2 ad=2.179 as=2.179 pd=15.61 ps=15.61
 * cross cascodes wide, so their v_gs at the hot top code stays small and the cross drain follows
 * the node: the residual then rises less with temperature and code
-xmcxp inp vbx cxp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-xmcxn inn vbx cxn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xmcxp inp vbx cxp vss sky130_fd_pr__nfet_01v8_lvt w=57.6 l=0.5 nf=6 ad=8.352 as=11.14 pd=59.69 ps=79.58
+xmcxn inn vbx cxn vss sky130_fd_pr__nfet_01v8_lvt w=57.6 l=0.5 nf=6 ad=8.352 as=11.14 pd=59.69 ps=79.58
 
 * output copies, l=1 to keep their gate load off the node
-xm1p c1p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm1n c1n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm2p c2p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm2n c2n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm3p c3p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm3n c3n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm1p c1p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xm1n c1n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xm2p c2p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xm2n c2n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xm3p c3p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xm3n c3n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
 * short cascodes, so their source node adds little to the copies' own delay
-xmc1p o1p vbnc c1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc1n o1n vbnc c1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc2p o2p vbnc c2p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc2n o2n vbnc c2n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc3p o3p vbnc c3p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc3n o3n vbnc c3n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc1p o1p vbnc c1p vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.2 ad=2.784 as=2.784 pd=19.9 ps=19.9
+xmc1n o1n vbnc c1n vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.2 ad=2.784 as=2.784 pd=19.9 ps=19.9
+xmc2p o2p vbnc c2p vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.2 ad=2.784 as=2.784 pd=19.9 ps=19.9
+xmc2n o2n vbnc c2n vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.2 ad=2.784 as=2.784 pd=19.9 ps=19.9
+xmc3p o3p vbnc c3p vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.2 ad=2.784 as=2.784 pd=19.9 ps=19.9
+xmc3n o3n vbnc c3n vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.2 ad=2.784 as=2.784 pd=19.9 ps=19.9
 
 * high-swing cascode sources, about 3.3 i_b per node
 * the trimmed pair is wider than the fixed ones and carries about 40% of the node current,
@@ -53,8 +55,8 @@ xmcsn inn vbpc sn vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=0.75 nf=8 ad=55.68 as=
 
 * cmfb sense: sixth-size copies of the diode into a 2:1 pmos mirror, compared with icm on the error node
 * diode length, so the loop holds the diode itself at 3/4 of the replica's i_b
-xmsensp cms inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsensn cms inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsensp cms inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 ad=0.696 as=0.696 pd=5.496 ps=5.496
+xmsensn cms inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 ad=0.696 as=0.696 pd=5.496 ps=5.496
 xmpd cms cms vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmpe icm cms vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

@@ -8,14 +8,14 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * half copies of each int3 node, on in both modes so the nodes keep their load
 * one pair sets the reference, the other carries the state
 * cascodes at 2/3 of the integrator's copy-cascode density, so the copies keep 50 mV at 85 c
-xrefp rcp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xrefn rcn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xrefcp gr vbnc rcp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrefcn gr vbnc rcn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsigp scp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xsign scn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xsigcp xp vbnc scp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsigcn xn vbnc scn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrefp rcp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1 ad=1.572 as=1.572 pd=11.5 ps=11.5
+xrefn rcn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1 ad=1.572 as=1.572 pd=11.5 ps=11.5
+xrefcp gr vbnc rcp vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.2 ad=2.088 as=2.088 pd=15.1 ps=15.1
+xrefcn gr vbnc rcn vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.2 ad=2.088 as=2.088 pd=15.1 ps=15.1
+xsigp scp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1 ad=1.572 as=1.572 pd=11.5 ps=11.5
+xsign scn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1 ad=1.572 as=1.572 pd=11.5 ps=11.5
+xsigcp xp vbnc scp vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.2 ad=2.088 as=2.088 pd=15.1 ps=15.1
+xsigcn xn vbnc scn vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.2 ad=2.088 as=2.088 pd=15.1 ps=15.1
 
 * reference mirror: 2.8 um fingers, three times the integrator sources' density, under cascodes
 * at a quarter of it (8.5 um fingers), so the reference diode's v_sg covers its cascode's v_dsat

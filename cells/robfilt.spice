@@ -13,19 +13,19 @@ xint3 vdd vss n3p n3n outn outp n2p n2n o33p o33n vbp vbpc vbnc vbx icm3 icm3 in
 
 * integrating capacitors with triode leads under their bottom plates
 * the leads share the diode's l and gate line, so their resistance tracks 1/g_m over corners and codes
-xc1p iinp b1p sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xc1n iinn b1n sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xc2p n2p b2p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xc2n n2n b2n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xc3p n3p b3p sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xc3n n3n b3n sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xl1p b1p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
-xl1n b1n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
-* int2 has the smaller capacitor, so about three times the resistance
-xl2p b2p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=115 l=2 nf=4 ad=16.68 as=25.01 pd=116.2 ps=174.2
-xl2n b2n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=115 l=2 nf=4 ad=16.68 as=25.01 pd=116.2 ps=174.2
-xl3p b3p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
-xl3n b3n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=10 ad=49.3 as=59.16 pd=342.9 ps=411.5
+xc1p iinp b1p sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xc1n iinn b1n sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xc2p n2p b2p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc2n n2n b2n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc3p n3p b3p sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xc3n n3n b3n sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xl1p b1p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=270 l=2 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.5
+xl1n b1n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=270 l=2 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.5
+* int2 has the smaller capacitor, so nearly four times the resistance
+xl2p b2p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.7
+xl2n b2n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.7
+xl3p b3p vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=270 l=2 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.5
+xl3n b3n vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=270 l=2 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.5
 
 * output loads, 1 kohm to vdd
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=1 l=1.9

@@ -7,8 +7,8 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 
 * copies of the int3 state, about a quarter of a unit copy
 * kept on in both modes, so the int3 nodes see the same gate load
-xcopyp cn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xcopyn cp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcopyp cn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.696 ps=6.696
+xcopyn cp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.696 ps=6.696
 
 * copy loads, diodes with a weaker cross-coupled pair to raise the gain
 xloadp cp cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -2,17 +2,17 @@
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
 
 # device sizes, as in cells/integrator.spice
-set w_diode 6
-set w_cross 6.225
+set w_diode 7.2
+set w_cross 7.515
 set l_pair 2
-set w_crosscas 48
+set w_crosscas 57.6
 set nf_crosscas 6
 set l_crosscas 0.5
-set w_copy 9
+set w_copy 10.8
 set l_copy 1
-set w_copycas 8
+set w_copycas 9.6
 set l_copycas 0.2
-set w_sense 2
+set w_sense 2.4
 set l_sense 2
 set w_source 72
 set nf_source 3

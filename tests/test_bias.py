@@ -127,3 +127,29 @@ def test_header_temperature_is_replaced_once():
         bias.at_temperature(".param vdd=1.8\n", 27)
     with pytest.raises(ValueError):
         bias.at_temperature(".temp 27\n.temp 85\n", 27)
+
+
+def test_active_loop_is_the_one_with_gain_at_the_lowest_frequency():
+    freq = np.logspace(3, 9, 601)
+    strong = single_pole(freq, 100.0, 1e5, (1e7,))
+    weak = single_pole(freq, 0.05, 1e5)
+    for loops in ({"gm": strong, "limit": weak}, {"limit": weak, "gm": strong}):
+        name, found = bias.active_loop(loops)
+        assert name == "gm"
+        assert found == bias.loop_crossings(*strong)
+
+
+def test_no_loop_with_gain_anywhere_has_no_crossing():
+    freq = np.logspace(3, 9, 601)
+    assert bias.active_loop({"gm": single_pole(freq, 0.8, 1e5), "limit": single_pole(freq, 0.002, 1e5)}) == (None, [])
+
+
+def test_both_loops_or_a_peaking_loop_are_refused():
+    freq = np.logspace(3, 9, 601)
+    with pytest.raises(ValueError):
+        bias.active_loop({"gm": single_pole(freq, 2.0, 1e5), "limit": single_pole(freq, 10.0, 1e5)})
+    # 0.8 at the lowest frequency, rising through one past the zero at 100 kHz
+    _, real, imag = single_pole(freq, 0.8, 1e7)
+    gain = (real + 1j * imag) * (1 + 1j * freq / 1e5) / (1 + 1j * freq / 1e6)
+    with pytest.raises(ValueError):
+        bias.active_loop({"gm": (freq, gain.real, gain.imag), "limit": single_pole(freq, 0.002, 1e5)})

@@ -41,8 +41,8 @@ enodep n3p halfp ncm vss 1
 enoden n3n halfn ncm vss 1
 
 * unit copies with their cascodes, drains held at the node level
-xcopyp copyp n3p vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xcopyn copyn n3n vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xcopyp copyp n3p vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
+xcopyn copyn n3n vss vss sky130_fd_pr__nfet_01v8_lvt w=10.8 l=1 ad=3.132 as=3.132 pd=22.3 ps=22.3
 xcascp outp vbnc copyp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcascn outn vbnc copyn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 eland land vss ncm vss 1
