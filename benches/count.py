@@ -5,9 +5,9 @@ import numpy as np
 from robfilt import bench, measure
 
 # f_c / (f_osc x 3.2 us) of one trimmed typical run, used unchanged at every corner:
-# signoff sim signoff/robfilt.toml count --corner tt at commit 2b8e8b2, code 13,
-# f_c 80.2952 MHz, f_osc 59.1650 MHz
-K_MHZ_PER_COUNT = 0.42411
+# signoff sim signoff/robfilt.toml count --corner tt at commit 8f20069, code 14,
+# f_c 80.0306 MHz, f_osc 58.2523 MHz
+K_MHZ_PER_COUNT = 0.42933
 
 # te rises 10 ns into the run, from the normal-mode operating point, 10 ns before clk_ref's
 # first edge; the counter raises done 4.32 us later, two edges to take te in, eight to wait,
