@@ -26,10 +26,10 @@ VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # name, drain, gate, width, length
 FINGERS = [
-    ("xd1", "g", "g", 6, 2), ("xd2", "g", "g", 6, 2),
-    ("xx1", "dx", "g", 6.225, 2), ("xx2", "dx", "g", 6.225, 2),
-    ("xc", "dcopy", "g", 9, 1),
-    ("xs", "dsweep", "gsweep", 9, 1),
+    ("xd1", "g", "g", 7.2, 2), ("xd2", "g", "g", 7.2, 2),
+    ("xx1", "dx", "g", 7.515, 2), ("xx2", "dx", "g", 7.515, 2),
+    ("xc", "dcopy", "g", 10.8, 1),
+    ("xs", "dsweep", "gsweep", 10.8, 1),
 ]
 GROUPS = {"diode": ("xd1", "xd2"), "cross": ("xx1", "xx2"), "copy": ("xc",)}
 
@@ -181,8 +181,8 @@ def main():
             "Integrator devices", "==================", "",
             "The integrator's nfet_01v8_lvt devices were simulated alone with the combined sky130A "
             "models, at tt (27 C, 1.8 V) and at slow_cold (ss, -40 C, 1.62 V). The diode pair "
-            "(two fingers w=6 l=2) takes the branch current, 3/4 of the copy current I_B, and the cross "
-            "pair (two fingers w=6.225 l=2) and one output copy (w=9 l=1) sit at its gate voltage with their drains "
+            "(two fingers w=7.2 l=2) takes the branch current, 3/4 of the copy current I_B, and the cross "
+            "pair (two fingers w=7.515 l=2) and one output copy (w=10.8 l=1) sit at its gate voltage with their drains "
             f"held at {CROSS_VDS} V. Mismatch comes from the tt_mm and ss_mm sections with seeds "
             f"{SEEDS[0]} to {SEEDS[-1]}. The page is rewritten by ``make devices``.", ""]
     text += section("Diode pair", [("Vgs (mV)", "vgs", 1), ("gm (uS)", "diode_gm", 1),
