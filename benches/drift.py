@@ -32,19 +32,26 @@ def trim_search():
 
 
 def read_cutoff(code):
-    """Cutoff at the code, with the code pins and everything else at the corner's own supply and temperature."""
-    bench.run("read", bench.surroundings(code), "ac dec 100 1meg 1g\nwrdata read.txt v(outp)-v(outn)")
+    """Cutoff at the code, with the code pins and everything else at the corner's own supply and
+    temperature, and the outputs' mean level below VDD in mV."""
+    control = ["op", "let out_drop_mv = 1000 * (v(vdd) - (v(outp) + v(outn)) / 2)", "print out_drop_mv",
+               "ac dec 100 1meg 1g", "wrdata read.txt v(outp)-v(outn)"]
+    text = bench.run("read", bench.surroundings(code), "\n".join(control))
+    found = bench.values(text)
+    if "out_drop_mv" not in found:
+        raise bench.SimulationError("the operating point gave no output level")
     freq, real, imag = measure.read_wrdata(bench.folder() / "read.txt", 3)
-    return measure.cutoff(freq, 20 * np.log10(np.hypot(real, imag)))
+    return measure.cutoff(freq, 20 * np.log10(np.hypot(real, imag))), found["out_drop_mv"]
 
 
 def main():
     code, cutoffs = trim_search()
-    cutoff = read_cutoff(code)
+    cutoff, out_drop = read_cutoff(code)
     print(f"code = {code}")
     print(f"trim_cutoff_mhz = {cutoffs[code] / 1e6:.4f}")
     print(f"cutoff_mhz = {cutoff / 1e6:.4f}")
     print(f"drift_pct = {drift_pct(cutoff, cutoffs[code]):.3f}")
+    print(f"out_drop_mv = {out_drop:.1f}")
     print(f"* trim at {TRIM_TEMP} C and {TRIM_VDD} V, read at {bench.setting('SIGNOFF_TEMP')} C "
           f"and {bench.vdd()} V")
     for each in sorted(cutoffs):
