@@ -40,7 +40,9 @@ Pins
      - 10 MHz tester clock, used in test mode only
    * - OUTP, OUTN
      - output
-     - differential voltage, about 90 mV below VDD, for a next stage of up to 0.2 pF per pin
+     - differential voltage, for a next stage of up to 0.2 pF per pin; at tt and the trimmed code
+       the outputs sit about 80 mV below VDD (drift bench at commit 3e6fade), and the level moves
+       with the corner and the code
    * - COUNT[9:0]
      - output
      - oscillator cycles in the 3.2 us window, valid while DONE is high
@@ -105,21 +107,21 @@ loop in the bias cell holds a replica of the copies at g_m = ((27 + code) I_u + 
 with I_u = IREF / 10 and R a 7.40 kohm res_high_po resistor, so the cutoff stays nearly where it
 was trimmed as mobility moves with temperature, and IREF's own value cancels. The I_B / 16 share
 offsets the resistor's temperature coefficient (doc/gm_reference.rst). I_B is bounded near
-128 uA so that every device keeps its headroom at code 31, and above the bound the cutoff stops
-rising. The typical part trims at code 13, with I_B = 120.7 uA at mid code, and draws 8.44 mW at
-mid code (thd and power benches in the CI run at commit 9e495f7, schematic bias, extracted
-integrator).
+160 uA, where code 31 still leaves every device 50 mV beyond saturation at 85 C and 1.62 V, and
+above the bound the cutoff stops rising. The typical part trims at code 14, with I_B = 103.9 uA at
+mid code, and draws 7.03 mW at mid code (thd and power benches in the run at commit 66613b4
+described under Results, schematic bias, extracted integrator).
 
 Results
 -------
 
-The figures come from ``signoff run`` on signoff/robfilt.toml and signoff/crossings.toml in the
-clean-clone CI run of commit 2b8e8b2. In every run the integrator is the drawn cell, extracted from
-its layout with capacitance only, and the bias (the g_m loop), steering, replica, PF branch and
-slicer are their schematics. Every figure is taken at the code that the bench's own trim picks at
-that corner. The model's error in the same tables comes from the model bench of those runs, and
-doc/records.rst (make records at commit 2b8e8b2) sets the model beside the transistors at every
-corner and crossing.
+The figures come from ``signoff run`` on signoff/robfilt.toml, signoff/crossings.toml and
+signoff/integrator.toml in a clean clone of commit 66613b4. In every run the integrator is the
+drawn cell, extracted from its layout with capacitance only, and the bias (the g_m loop),
+steering, replica, PF branch and slicer are their schematics. Every figure is taken at the code
+that the bench's own trim picks at that corner. The model's error in the same tables comes from the
+model bench of those runs, and doc/records.rst (``make records`` at commit 3e6fade) sets the model
+beside the transistors at every corner and crossing.
 
 At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and C; fast_hot: ff,
 85 C, 1.98 V, low R and C):
@@ -135,99 +137,101 @@ At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and
      - 8 mismatch samples
    * - Trim code
      -
-     - 13
-     - 21
-     - 5
+     - 14
+     - 22
+     - 6
      -
    * - Cutoff (MHz)
      - 76 to 84
-     - 80.30
-     - 79.60
-     - 79.96
-     - 78.97 to 80.99 at tt
+     - 80.03
+     - 79.87
+     - 81.06
+     - 79.13 to 81.07 at tt
    * - Passband ripple (dB)
      - at most 1.0
-     - 0.538
-     - 0.500
-     - 0.617
-     - 0.503 to 0.559 at tt
+     - 0.600
+     - 0.561
+     - 0.658
+     - 0.572 to 0.633 at tt
    * - Attenuation at 240 MHz (dB)
      - at least 26
-     - 30.54
-     - 30.80
-     - 30.78
+     - 30.74
+     - 30.86
+     - 30.43
      -
    * - THD, 40 uA at 10 MHz, mid code (%)
      - at most 1
-     - 0.076
-     - 0.386
-     - 0.098
-     - 0.065 to 0.122 at tt
+     - 0.145
+     - 0.649
+     - 0.050
+     - 0.105 to 0.248 at tt
    * - Count error (%)
      - at most 4
-     - 0.36
-     - 0.70
-     - 1.34
-     - 0.43 to 0.75 at tt (4 samples)
+     - 0.22
+     - 0.01
+     - 0.96
+     - 0.05 to 1.11 at tt (4 samples)
    * - Oscillator start (ns)
      - at most 800
-     - 112
-     - 197
-     - 98
+     - 123
+     - 216
+     - 105
      -
    * - Integrator DC gain (dB)
      - at least 36
      -
-     - 48.84
+     - 45.79
      -
-     - 40.08 to 75.20 at slow_cold
+     - 36.54 to 49.78 at slow_cold
    * - CMFB phase margin (deg)
      - at least 45
-     - 58.8
-     - 64.3
-     - 59.4
+     - 66.1
+     - 72.5
+     - 61.6
      -
    * - Power-up (ns)
      - at most 1000
-     - 646
-     - 901
-     - 530
+     - 557
+     - 848
+     - 589
      -
    * - Rejection of 240 MHz against 10 MHz from power-up (dB)
      - at least 26
-     - 30.58
-     - 30.83
-     - 30.83
+     - 30.79
+     - 30.90
+     - 30.47
      -
    * - Rejection after a test-mode excursion (dB)
      - at least 26
-     - 28.49
+     - 29.45
      -
      -
      -
    * - Power, mid code, oscillator off (mW)
      - at most 11
-     - 8.44
+     - 7.03
      -
      -
      -
    * - Input noise at 10 MHz, .noise estimate (pA/rtHz)
      - at most 20 (stretch)
-     - 16.87
+     - 16.13
      -
      -
      -
    * - Model cutoff against transistors (%)
      - at most 3
-     - 0.75
-     - 1.09
-     - 0.78
+     - 0.57
+     - 0.92
+     - 0.58
      -
 
 
-At the sixteen crossings of ss or ff, 1.62 or 1.98 V, -40 or 85 C and low or high passives
-(named PROCESS_VDD_TEMP_PASSIVES), with the same limits and the project's own headroom row of at
-least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the least room:
+The crossings are the sixteen combinations of ss or ff, 1.62 or 1.98 V, -40 or 85 C and low or
+high passives, and four more at 85 C and 1.62 V: ss and ff with typical passives, and tt with high
+and with typical passives (named PROCESS_VDD_TEMP_PASSIVES). They keep the same limits, and the
+project's own headroom row of at least 50 mV at code 31 runs at the six 1.62 V crossings with low
+or high passives, which leave the least room:
 
 .. list-table::
    :header-rows: 1
@@ -246,221 +250,275 @@ least 50 mV at code 31, which runs at the six 1.62 V crossings that leave the le
      - Headroom (mV)
      - Model error (%)
    * - ss_1v62_m40_low
-     - 79.18
-     - 0.634
-     - 31.09
-     - 0.064
-     - 0.91
-     - 270
-     - 47.02
-     - 65.0
-     - 949
-     - 31.10
-     - 54.6
-     - 1.11
+     - 78.73
+     - 0.745
+     - 31.48
+     - 0.102
+     - 1.30
+     - 276
+     - 43.88
+     - 73.0
+     - 878
+     - 31.50
+     - 67.2
+     - 1.01
    * - ss_1v62_m40_high
-     - 79.60
-     - 0.500
-     - 30.80
-     - 0.386
-     - 0.70
-     - 197
-     - 48.84
-     - 64.3
-     - 901
-     - 30.83
+     - 79.87
+     - 0.561
+     - 30.86
+     - 0.649
+     - 0.01
+     - 216
+     - 45.79
+     - 72.5
+     - 848
+     - 30.90
      - not run
-     - 1.09
+     - 0.92
    * - ss_1v62_85_low
-     - 80.00
-     - 0.625
-     - 30.76
-     - 0.098
-     - 1.39
-     - 115
-     - 40.77
-     - 59.2
-     - 600
-     - 30.81
-     - 66.4
-     - 1.19
+     - 78.88
+     - 0.709
+     - 31.31
+     - 0.059
+     - 0.94
+     - 127
+     - 51.95
+     - 62.0
+     - 671
+     - 31.37
+     - 63.0
+     - 0.99
    * - ss_1v62_85_high
-     - 70.06
+     - 79.55
      - 0.500
-     - 34.03
-     - 0.113
-     - 0.12
-     - 118
-     - 40.73
-     - 60.4
-     - 620
-     - 34.08
-     - 62.9
+     - 30.65
+     - 0.198
+     - 0.92
+     - 105
+     - 48.03
+     - 62.1
+     - 594
+     - 30.72
+     - 59.0
      - 0.91
    * - ss_1v98_m40_low
-     - 80.81
-     - 0.623
-     - 30.53
-     - 0.066
-     - 0.28
-     - 230
-     - 51.63
-     - 64.9
-     - 903
-     - 30.54
+     - 80.32
+     - 0.721
+     - 30.90
+     - 0.106
+     - 1.12
+     - 244
+     - 47.03
+     - 72.8
+     - 840
+     - 30.90
      - not run
-     - 0.68
+     - 0.66
    * - ss_1v98_m40_high
-     - 80.31
-     - 0.500
-     - 30.52
-     - 0.420
-     - 0.87
-     - 169
-     - 54.91
-     - 64.2
-     - 861
-     - 30.54
+     - 80.26
+     - 0.535
+     - 30.64
+     - 0.702
+     - 1.10
+     - 188
+     - 49.60
+     - 72.4
+     - 817
+     - 30.68
      - not run
-     - 0.55
+     - 0.45
    * - ss_1v98_85_low
-     - 80.06
-     - 0.641
-     - 30.83
-     - 0.087
-     - 1.46
-     - 106
-     - 47.05
-     - 58.1
-     - 622
-     - 30.88
-     - not run
-     - 0.91
-   * - ss_1v98_85_high
-     - 71.12
-     - 0.500
-     - 33.75
-     - 0.104
-     - 0.18
-     - 108
-     - 46.51
-     - 59.5
-     - 594
-     - 33.80
+     - 79.01
+     - 0.697
+     - 31.23
+     - 0.048
+     - 0.55
+     - 116
+     - 78.31
+     - 61.3
+     - 663
+     - 31.29
      - not run
      - 0.67
+   * - ss_1v98_85_high
+     - 80.04
+     - 0.500
+     - 30.51
+     - 0.195
+     - 1.91
+     - 95
+     - 76.31
+     - 61.1
+     - 567
+     - 30.57
+     - not run
+     - 0.51
    * - ff_1v62_m40_low
-     - 80.66
-     - 0.596
-     - 30.45
-     - 0.078
-     - 0.63
-     - 188
-     - 49.71
-     - 65.2
-     - 723
-     - 30.45
-     - 63.0
-     - 0.78
-   * - ff_1v62_m40_high
-     - 79.59
-     - 0.502
-     - 30.60
-     - 0.481
-     - 1.25
-     - 154
-     - 50.91
-     - 64.7
-     - 721
-     - 30.62
-     - not run
+     - 80.11
+     - 0.690
+     - 30.84
+     - 0.129
+     - 1.38
+     - 193
+     - 45.90
+     - 72.9
+     - 640
+     - 30.84
+     - 61.3
      - 0.72
+   * - ff_1v62_m40_high
+     - 79.75
+     - 0.501
+     - 30.65
+     - 0.776
+     - 0.67
+     - 164
+     - 47.34
+     - 72.6
+     - 666
+     - 30.68
+     - not run
+     - 0.55
    * - ff_1v62_85_low
-     - 79.96
-     - 0.599
-     - 30.66
-     - 0.107
-     - 1.88
-     - 107
-     - 40.81
-     - 60.5
-     - 509
-     - 30.71
-     - 61.6
-     - 1.04
-   * - ff_1v62_85_high
-     - 70.33
-     - 0.500
-     - 33.82
-     - 0.135
-     - 0.11
-     - 99
-     - 40.38
-     - 61.8
-     - 510
-     - 33.86
-     - 58.7
-     - 0.79
-   * - ff_1v98_m40_low
-     - 80.25
-     - 0.599
-     - 30.64
-     - 0.081
-     - 0.65
-     - 181
-     - 54.82
-     - 65.6
-     - 699
-     - 30.62
-     - not run
-     - 0.59
-   * - ff_1v98_m40_high
-     - 79.15
-     - 0.508
-     - 30.79
-     - 0.522
-     - 1.27
-     - 146
-     - 57.52
-     - 65.0
-     - 696
-     - 30.80
-     - not run
-     - 0.46
-   * - ff_1v98_85_low
-     - 79.96
-     - 0.617
-     - 30.78
-     - 0.098
-     - 1.34
-     - 98
-     - 46.18
-     - 59.4
-     - 530
-     - 30.83
-     - not run
+     - 80.72
+     - 0.658
+     - 30.50
+     - 0.057
+     - 0.54
+     - 114
+     - 52.58
+     - 62.1
+     - 621
+     - 30.55
+     - 59.0
      - 0.78
-   * - ff_1v98_85_high
-     - 71.58
-     - 0.500
-     - 33.48
-     - 0.131
-     - 0.13
-     - 88
-     - 44.92
-     - 61.0
-     - 485
-     - 33.53
+   * - ff_1v62_85_high
+     - 79.73
+     - 0.503
+     - 30.35
+     - 0.248
+     - 1.77
+     - 96
+     - 48.49
+     - 62.2
+     - 465
+     - 30.41
+     - 59.7
+     - 0.62
+   * - ff_1v98_m40_low
+     - 79.48
+     - 0.687
+     - 31.08
+     - 0.136
+     - 1.15
+     - 195
+     - 48.86
+     - 73.2
+     - 625
+     - 31.04
      - not run
-     - 0.53
+     - 0.62
+   * - ff_1v98_m40_high
+     - 80.42
+     - 0.500
+     - 30.43
+     - 0.847
+     - 1.43
+     - 155
+     - 51.46
+     - 72.6
+     - 639
+     - 30.45
+     - not run
+     - 0.33
+   * - ff_1v98_85_low
+     - 81.06
+     - 0.658
+     - 30.43
+     - 0.050
+     - 0.96
+     - 105
+     - 76.86
+     - 61.6
+     - 589
+     - 30.47
+     - not run
+     - 0.58
+   * - ff_1v98_85_high
+     - 80.28
+     - 0.511
+     - 30.22
+     - 0.247
+     - 1.60
+     - 87
+     - 63.74
+     - 61.5
+     - 444
+     - 30.28
+     - not run
+     - 0.29
+   * - ss_1v62_85_typ
+     - 80.02
+     - 0.602
+     - 30.74
+     - 0.082
+     - 0.33
+     - 114
+     - 50.21
+     - 61.9
+     - 577
+     - 30.81
+     - not run
+     - 0.94
+   * - ff_1v62_85_typ
+     - 78.89
+     - 0.556
+     - 30.91
+     - 0.099
+     - 0.13
+     - 107
+     - 51.35
+     - 62.4
+     - 540
+     - 30.97
+     - not run
+     - 0.65
+   * - tt_1v62_85_high
+     - 80.47
+     - 0.500
+     - 30.20
+     - 0.222
+     - 1.37
+     - 103
+     - 47.83
+     - 61.9
+     - 532
+     - 30.27
+     - not run
+     - 0.79
+   * - tt_1v62_85_typ
+     - 79.44
+     - 0.579
+     - 30.85
+     - 0.089
+     - 0.01
+     - 106
+     - 50.79
+     - 62.0
+     - 508
+     - 30.91
+     - not run
+     - 0.88
 
-The cutoff misses its row at the four crossings at 85 C with high passives, where code 31 reaches
-only 70.06 to 71.58 MHz: the current bound that keeps the headroom at code 31 holds I_B there
-(doc/gm_reference.rst). The drift row (the cutoff at the code trimmed at 27 C and 1.8 V) and the
-codes to spare miss at the same four crossings, and g_m R against 27 C (gmr_drift) misses at every
-corner and crossing; all stand open in signoff/pending, with the attempts made in
-doc/failures.rst. Power-up is met at every crossing, worst 948.6 ns at ss_1v62_m40_low. Every other
-row is met at every crossing.
+
+Every row is met at all twenty crossings and at the locked corners, except g_m R against 27 C
+(gmr_drift, a project row), which misses at every corner and crossing that leaves 27 C and stands
+open in signoff/pending with the attempts made in doc/failures.rst. The cutoff at the code
+trimmed at 27 C and 1.8 V (the project row drift) reads 77.67 to 81.06 MHz over the crossings and
+79.87 to 81.06 MHz at the locked corners, and every trim leaves at least five codes on each side.
+The g_m loop's phase margin (bias_pm) is at least 51.95 degrees, and at code 16 at the three 85 C,
+1.62 V, typical-passive crossings neither the g_m loop nor the bound's loop reaches unity gain, so
+that code has no crossing.
 
 The counter's logic figures and the flow's slack and violations are given in the section on the
 counter below.
@@ -470,10 +528,11 @@ Code to cutoff
 
 .. image:: code_curve.png
 
-The model's cutoff at every code rises from 52.5 MHz at code 0 to 91.0 MHz at code 31 at tt, from
-43.3 to 96.1 MHz at slow_cold and from 67.1 to 82.9 MHz at fast_hot. Over the corners and
-crossings the model and the whole filter's ac sweep agree within 1.8% at every code. doc/records.rst
-gives the curve at every corner and crossing, from ``make records`` at commit 2b8e8b2.
+The model's cutoff at every code rises from 51.2 MHz at code 0 to 105.8 MHz at code 31 at tt, from
+42.4 to 94.4 MHz at slow_cold and from 64.3 to 102.6 MHz at fast_hot, where the current bound
+flattens it above about code 12, six codes above the trim. Over the corners and crossings the
+model and the whole filter's ac sweep agree within 1.8% at every code. doc/records.rst gives the
+curve at every corner and crossing, from ``make records`` at commit 3e6fade.
 
 .. image:: response.png
 
@@ -491,28 +550,28 @@ Test mode and the count-to-cutoff ratio
 ---------------------------------------
 
 Raising TE steers the INT1 to INT2 copy and most of INT3's damping away, enables the PF branch and
-the slicer, and releases the counter. The oscillator runs at about 0.74 of the cutoff, near
-59 MHz when the filter is trimmed. The counter waits 8 clk_ref periods for the oscillation to
+the slicer, and releases the counter. The oscillator runs at about 0.73 of the cutoff, near
+58 MHz when the filter is trimmed. The counter waits 8 clk_ref periods for the oscillation to
 settle, counts rising oscillator edges for 32 periods (3.2 us), copies the frozen count into the
 clk_ref domain two periods later and raises DONE. COUNT saturates at 1023, and a dead oscillator
 reads 0 with DONE raised. DONE and COUNT hold until TE falls, and a low TE clears both clock domains.
 
 The cutoff is inferred from the count as
 
-    f_c = K COUNT,  K = 0.42411 MHz per count.
+    f_c = K COUNT,  K = 0.42933 MHz per count.
 
 K is fixed once, as the measured cutoff over the measured oscillator frequency times 3.2 us, from
 one trimmed typical run of the count bench (``signoff sim signoff/robfilt.toml count --corner tt``
-at commit 2b8e8b2, extracted integrator, code 13: cutoff 80.2952 MHz, oscillator 59.1650 MHz).
+at commit 8f20069, extracted integrator, code 14: cutoff 80.0306 MHz, oscillator 58.2523 MHz).
 The same K is used at every corner, so the count error in the tables includes the spread of the
-oscillator ratio. A trimmed part reads near 189 counts (80 MHz / K),
-and one count is 0.53% of the cutoff.
+oscillator ratio. A trimmed part reads near 186 counts (80 MHz / K),
+and one count is 0.54% of the cutoff.
 
 Cutoff over temperature after one trim
 --------------------------------------
 
 A part trimmed at 27 C and 1.8 V keeps its code. At the typical corner (tt, typical passives) it
-trims at code 13, and at that code the cutoff reads:
+trims at code 14, and at that code the cutoff and the outputs' level read:
 
 .. list-table::
    :header-rows: 1
@@ -521,51 +580,57 @@ trims at code 13, and at that code the cutoff reads:
      - Supply (V)
      - Cutoff (MHz)
      - Against the trim (%)
+     - Outputs below VDD (mV)
    * - -40
      - 1.8
-     - 79.74
-     - -0.69
+     - 79.51
+     - -0.65
+     - 53.3
    * - 0
      - 1.8
-     - 80.16
-     - -0.17
+     - 80.00
+     - -0.04
+     - 68.6
    * - 27
      - 1.8
-     - 80.30
+     - 80.03
      - 0
+     - 80.4
    * - 55
      - 1.8
-     - 80.25
-     - -0.06
+     - 79.88
+     - -0.19
+     - 94.3
    * - 85
      - 1.8
-     - 74.55
-     - -7.15
+     - 79.57
+     - -0.58
+     - 111.8
    * - 27
      - 1.62
-     - 80.46
-     - +0.20
+     - 80.26
+     - +0.29
+     - 81.7
    * - 27
      - 1.98
-     - 80.38
-     - +0.10
+     - 80.03
+     - +0.00
+     - 79.3
 
 The figures come from the drift bench at tt (``signoff sim signoff/robfilt.toml drift --corner tt
---at temp=-40,0,27,55,85`` and ``--at vdd=1.62,1.98`` at commit e8a7a65, extracted integrator).
-At 85 C the current bound holds I_B at 128 uA where the loop asks for 158 uA (a scratch operating
-point with the bound widened, schematic bias, not kept), so the typical part
-reads 74.55 MHz there, below the specification's 76 MHz. This is a miss, listed in
-signoff/pending. At the crossings the drift row holds everywhere except the four 85 C,
-high-passive crossings (doc/gm_reference.rst).
+--at temp=-40,0,27,55,85`` and ``--at vdd=1.62,1.98`` at commit 3e6fade, extracted integrator).
+At the twenty crossings the drift row holds, from 77.67 MHz (ss_1v98_m40_low) to 81.06 MHz
+(ff_1v98_85_low), including 85 C at 1.62 V with typical passives at ss, ff and tt and with high
+passives at every process (the run at commit 66613b4 under Results).
 
 Trim procedure
 --------------
 
 The tester trims each part from the count alone, once, at 27 C and 1.8 V. The count's own error
 there is budgeted at +-1%, and the cutoff then holds over temperature and supply as given under
-"Cutoff over temperature after one trim". ``make trim-count`` at commit 2b8e8b2 (doc/trim_count.rst,
-extracted integrator) reads the count's error at -1.14% at ff_1v62_m40_low, outside that budget,
-and from -0.44 to +0.90% at tt and the other three corners it runs; signoff/pending lists it.
+"Cutoff over temperature after one trim". ``make trim-count`` at commit f5072ca (doc/trim_count.rst,
+extracted integrator) reads the count's error at +1.13% at ff_1v62_m40_high, outside that budget,
+and from -0.83 to +0.81% at tt and the other three corners it runs; signoff/pending lists it.
 
 1. Set CODE to 16 with TE low, and wait 1.1 us for the bias and CMFB to settle.
 2. Raise TE and wait for DONE, which rises 42 clk_ref periods after the first clk_ref edge that
@@ -573,16 +638,16 @@ and from -0.44 to +0.90% at tt and the other three corners it runs; signoff/pend
 3. Read COUNT and infer the cutoff as K COUNT.
 4. Lower TE for at least one clk_ref period, step CODE up if the inferred cutoff is below 80 MHz
    and down if it is above, and repeat from the wait in step 1.
-5. Keep the code whose count lies nearest 189.
+5. Keep the code whose count lies nearest 186.
 
 A binary search over the five bits takes five measurements, about 5.6 us each with the 1.1 us
 settling wait, so the trim takes about 28 us of tester time at 10 MHz. Because the cutoff rises
 monotonically with the code at 27 C, the search cannot settle on a wrong branch. Above the current
 bound the cutoff rises only slowly, and at 27 C the bound acts only above the codes that any
 process and passive corner trims to. The 1.1 us wait is taken
-from the power-up bench, in which the bias and CMFB settle within 1.04 us of the supply ramp at
-every corner and crossing (tran at commit 448c0cc); no run steps the code alone, so the settling
-after a code step is not simulated.
+from the power-up bench, in which the bias and CMFB settle within 0.88 us of the supply ramp at
+every corner and crossing (tran in the run at commit 66613b4); no run steps the code alone, so the
+settling after a code step is not simulated.
 
 The trim against IREF
 ---------------------
@@ -600,30 +665,30 @@ fed 10% off in IREF therefore trims at nearly the same code:
      - Codes to spare, low and high
      - Largest step (%)
    * - 9
-     - 12
-     - 79.31
-     - 12, 19
-     - 4.03
+     - 13
+     - 78.92
+     - 13, 18
+     - 4.02
    * - 10
-     - 13
-     - 80.30
-     - 13, 18
-     - 3.92
+     - 14
+     - 80.03
+     - 14, 17
+     - 3.94
    * - 11
-     - 13
-     - 79.36
-     - 13, 18
-     - 3.96
+     - 14
+     - 79.23
+     - 14, 17
+     - 3.98
 
 The figures come from the ac bench at tt (``signoff sim signoff/robfilt.toml ac --corner tt --at
-iref_ua=9,10,11`` at commit 2b8e8b2, extracted integrator, other blocks schematic). The largest
-step of 4.03% at 9 uA is above the tuning range's 4%, a part of the tuning_range item in
-signoff/pending.
+iref_ua=9,11`` at commit 8f20069, and the run at commit 66613b4 for 10 uA, extracted integrator,
+other blocks schematic). The largest step of 4.02% at 9 uA is above the tuning range's 4%, a part
+of the tuning_range item in signoff/pending.
 
-At 85 C the bound acts. It is mirrored from IREF, so it moves with IREF, and at tt the trim runs
-out at code 31 with 74.48, 76.78 and 78.70 MHz at 9, 10 and 11 uA (the same bench with ``--at
-temp=85`` at commit 2b8e8b2). A part fed 9 uA is then below the specification's 76 MHz, a miss
-listed in signoff/pending (iref_low_tt_85). No run moves IREF at the other corners or crossings.
+The bound is mirrored from IREF, so it moves with IREF, but at 85 C the typical part trims below
+it at every IREF run: codes 14, 14 and 15 with 81.05, 79.57 and 80.55 MHz at 9, 10 and 11 uA, with
+code 31 still 11 to 21% above the trimmed cutoff (the same bench with ``--at temp=85 --at
+iref_ua=9,10,11`` at commit 8f20069). No run moves IREF at the other corners or crossings.
 
 Counter
 -------

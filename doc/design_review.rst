@@ -45,7 +45,7 @@ covers it, or says that none does yet.
        offset.
      - serious
      - Diode and cross pair at l = 2 um and 3/4 of the copy current, the cross device cascoded
-       and widened by 3.75% for the drain voltage it loses under its cascode. The cross
+       and widened by 4.4% for the drain voltage it loses under its cascode. The cross
        cascodes take their gate from VBX, which follows the node replica, so the cross drain
        tracks the node. integ holds the node at balance with a bench dc servo and prints
        dc_gain_db and the signed node_g_pct.
@@ -245,9 +245,9 @@ covers it, or says that none does yet.
      - DC gain under mismatch: the 100-sample run was never made.
      - moderate
      - ``make mismatch`` runs 100 fixed seeds of integ at slow_cold and writes doc/mismatch.rst.
-     - make mismatch at commit 96740fa (extracted integrator): 0 of 100 samples below 36 dB, worst
-       38.6 dB, node conductance -0.43 to +1.17% of g_m; doc/mismatch.rst. The first 100-sample
-       run, before the cross cascodes were widened (commit 145ffb4), had one sample at 35.8 dB.
+     - make mismatch at commit f5072ca (extracted integrator): 2 of 100 samples below 36 dB, worst
+       34.1 dB, node conductance -0.44 to +1.97% of g_m; doc/mismatch.rst. Not met, listed in
+       signoff/pending (integ_gain_yield).
    * - X8
      - The crossings were in no run that CI makes.
      - serious
@@ -348,8 +348,8 @@ covers it, or says that none does yet.
        two codes to spare and a 4% first step.
      - serious
      - The code inside the g_m loop with N0 = 27: (N0 + 29) / (N0 + 2) = 1.93.
-     - ac and drift at every crossing: trims at codes 4 to 22 where the bound does not act,
-       largest step 3.92% (tt, code 0).
+     - ac and drift at every crossing: trims at codes 5 to 24, largest step 3.94% at tt
+       (run at commit 66613b4).
    * - Y2
      - A reference held at its replica's density leaves the copies' exponent moving with
        temperature (86.6 MHz at -40 C, 74.7 MHz at 85 C for a part trimmed at tt).
@@ -362,20 +362,25 @@ covers it, or says that none does yet.
      - Holding g_m at a resistor makes the top-code current follow 1/(mu R^2), about 1.2 mA a PMOS
        source at ss, 1.62 V, 85 C with low R, more than the present headroom allows.
      - serious
-     - I_B is bounded near 128 uA. Where the bound acts the cutoff stops rising, and only the four
-       85 C, high-passive crossings trim there (code 31, no code to spare), which signoff/pending
-       lists.
+     - I_B is bounded near 160 uA. Where the bound acts the cutoff stops rising; every crossing
+       trims at least two rising codes below it.
      - headroom at code 31 at the six 1.62 V crossings and ac over all codes, CI crossings run.
    * - Y4
      - A part whose count reads 3.4% high trims to 77.4 MHz and reads 73.6 MHz at 85 C.
      - serious
      - The count's error at 27 C and 1.8 V budgeted at +-1% and set aside in the drift row's window
-       of 76.8 to 83.2 MHz. Not met at one corner: -1.14% at ff_1v62_m40_low (signoff/pending,
+       of 76.8 to 83.2 MHz. Not met at one corner: +1.13% at ff_1v62_m40_high (signoff/pending,
        trim_count).
-     - ``make trim-count`` at commit 2b8e8b2, doc/trim_count.rst.
+     - ``make trim-count`` at commit f5072ca, doc/trim_count.rst.
    * - Y5
      - Mid-code I_B falls to about 55 to 60 uA at -40 C with high R, so the THD margin halves.
      - moderate
-     - Not met: the lowest mid-code I_B is 61.8 uA (ff, 1.98 V, -40 C, high passives), against
-       120.7 uA at tt (I_B printed by the thd bench, CI run at commit 9e495f7, schematic bias). Raising it needs more g_m per I_B than the bound leaves at 85 C.
+     - Not met: the lowest mid-code I_B is 59.1 uA (ff, 1.98 V, -40 C, high passives), against
+       103.9 uA at tt (I_B printed by the thd bench, run at commit 66613b4, schematic bias), with
+       THD 0.847% there. The wider nodes that carry 85 C hold g_m at less current.
      - thd at mid code at every crossing, CI crossings run; the THD figures are in the README.
+   * - Z1
+     - At 85 C and 1.62 V the bound near 128 uA held the tuned cutoff at 69 to 76 MHz.
+     - serious
+     - Nodes 1.2 times wider, VBNC tracking V_DSAT, bound near 160 uA.
+     - ac, drift and headroom at every crossing, CI.

@@ -790,3 +790,57 @@ stepping, and at slow_cold it gave a one-sided peak of 5202 I_B. The benches had
 ac05c79), and this deck's DC servo on the common mode does not hold its solution under KLU at the
 sweep's far end. The limiter bench now keeps ngspice's default solver, and at every corner and
 crossing the transfer is symmetric to the five digits printed (``make limiter`` at commit 2b8e8b2).
+
+The cutoff at 85 C and 1.62 V
+-----------------------------
+
+At 85 C and 1.62 V the cutoff after tuning missed 76 MHz not only at the high-passive crossings
+but with typical passives at ss, ff and tt (75.47 to 75.86 MHz at code 31, and 73.69 to 73.94 MHz
+at the code trimmed at 27 C), and with high passives at tt (70.32 MHz, 69.44 MHz after the trim),
+on the ac and drift benches at those four conditions (commit 02181c0, extracted integrator). The
+current bound held I_B near 128 uA where the g_m loop asked for more. A probe of the operating
+point against the code on a scratch copy (schematic) showed why more current did not help: the
+copies' margin to saturation was 246 to 311 mV at -40 C but only 29 to 48 mV at 85 C, because the
+VBNC stack's wide weak-inversion diode carries a threshold that falls with heat while the copies'
+V_DSAT rises, and VBX's long PMOS copy and the node replica's cascode left saturation as I_B rose.
+Four attempts were run on scratch copies of commit 02181c0 (ac and drift at the eight 85 C
+conditions and headroom at the six 1.62 V crossings with ``signoff sim signoff/crossings.toml``,
+extracted integrator, other blocks schematic).
+
+1. The bound alone at 200 uA (xln and xlc at 25 fingers). At 1.62 V the cutoff peaked at codes 13
+   to 21 at 72.5 to 77.9 MHz and fell above them, and headroom at code 31 failed at five of the six
+   crossings, down to -32.8 mV (the PF branch's reference cascode at ss_1v62_m40_low).
+2. VBNC from a self-cascoded pair, the wide diode's gate moved onto VBNC so that VBNC would follow
+   the overdrive. VBNC fell to about one threshold, the copies sat in triode at every corner
+   (-250 to -390 mV of margin) and the cutoff read 2 to 5 MHz (probe, schematic). Not kept.
+3. In the bias alone: VBNC from one long regular-Vt diode, VBX's PMOS fed from a diode of its own,
+   the node replica's cascode and the PF branch's reference mirror wider, and the bound swept from
+   160 to 224 uA. At 160 uA headroom held (57.3 to 82.5 mV) and the typical-passive conditions
+   trimmed to 79.9 to 80.4 MHz, but the 1.62 V high-passive crossings stopped at code 31 at 74.74
+   (ss), 76.75 (ff) and 76.00 MHz (tt), with drift 74.16 MHz at ss_1v62_85_high. At 168 and
+   176 uA every cutoff was met and headroom fell to 19.5 to 44 mV, at the copy cascodes that land
+   through the steering and at INT3's CMFB trim sources in test mode: near 170 uA the integrator's
+   own stacks ran out, not the bias. Its whole sign-off run also showed VBX's new PMOS raising the
+   lone integrator's residual at slow_cold (46.3 dB, worst sample 37.2 dB), and the bias bench
+   stopped at five 1.62 V, 85 C crossings, where neither the g_m loop nor the limiter had gain
+   above one at code 16 or 31.
+4. The circuit as it stands. Every nfet on the integrating nodes (diode, cross pair and its
+   cascodes, copies and their cascodes, CMFB sense) is 1.2 times wider, with every replica of
+   them in the bias, PF branch, replica and slicer, so a held g_m needs 1/1.2 of the current at a
+   lower overdrive. The MIMs shrink to 21.5 and 14 um for the added gate capacitance, which keeps
+   the typical trim at code 14, and the triode leads narrow to 270 and 72 um to keep their phase
+   (integ reads +0.28 to +0.43 degrees at the locked corners). From the third attempt it keeps the
+   regular-Vt VBNC diode (w = 1.25 um), the node replica's cascode (348 um), VBPC's diode at
+   4.2 um and the bound near 160 uA, but not VBX's PMOS or the wider PF mirror. The cross pair is
+   4.4% wider than the diode, which put the lone integrator's residual at 0.51% at slow_cold and
+   0.01% at fast_hot; the scaled nodes alone had read 1.08% and 0.52%. The limiter's mirror is
+   nine times rather than twelve, because at twelve its loop read 40.1 degrees at
+   ss_1v62_m40_low. The bias bench now reads a code at which neither loop reaches unity gain as
+   one without a crossing (code 16 at the three 85 C, 1.62 V, typical-passive crossings).
+
+The figures of the kept circuit are in the datasheet (the sign-off runs in a clean clone of commit
+66613b4). Its costs: THD at mid code rises with the lower I_B, to 0.847% at ff_1v98_m40_high; the
+lowest of the eight slow_cold mismatch samples of the integrator's gain reads 36.54 dB, against
+40.08 dB before, and ``make mismatch`` at commit f5072ca has 2 of 100 samples below 36 dB (worst
+34.1 dB), against none before; and INT2's parasitic share rises from 62.3 to 70.4% at tt. The
+mid-code I_B floor, the gain yield and the parasitic share stand in signoff/pending.

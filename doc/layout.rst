@@ -29,15 +29,15 @@ of those rows would otherwise lie more than 15 um from a tap (LU.3).
    * - Row, bottom to top
      - Contents
    * - diode and cross
-     - Eight l = 2 um fingers, each at its own schematic width (diode 6 um, cross 6.225 um), in the
+     - Eight l = 2 um fingers, each at its own schematic width (diode 7.2 um, cross 7.515 um), in the
        order xn xp dp dn dp dn xn xp between two dummies. P and N are mirrored about the centre and
-       the gates alternate between inp and inn. The cross cascodes (w = 48 um, nf = 6) sit at the row ends
+       the gates alternate between inp and inn. The cross cascodes (w = 57.6 um, nf = 6) sit at the row ends
        with their gates on vbx.
    * - copies
      - m3p m2n m1p sensp sensn m1n m2p m3n, mirrored about the same centre, each side's copies on
        its own gate track. The sense copies have the diode's length (l = 2 um).
    * - copy cascodes
-     - Above their copies (w = 8 um, l = 0.2 um), each source stripe joined straight to its copy's
+     - Above their copies (w = 9.6 um, l = 0.2 um), each source stripe joined straight to its copy's
        drain on metal 1.
    * - PMOS sources
      - sp sn sn tp tn sp sp sn between two dummies, all in 24 um fingers. The fixed devices have
@@ -90,9 +90,10 @@ estimated. Most of it sits in the PMOS cascodes, between the drain stripes and t
 (about 30 fF to sp or sn) and the gate (about 18 fF to vbpc), so it grows with the cascode width
 and not with the routing. The rest goes to the substrate (20 fF), the cross drain (5 fF) and the
 other node (3.6 fF). The copy cascode sources carry 3.8 to 4.0 fF against 3 fF. These wiring
-figures were read from an earlier extraction, when the cross cascodes were drawn at 32 um; they
-have not been read again since the cascodes became 48 um. The table gives the filter on the extracted integrator (the drawing as it stands) from
-the whole sign-off run of signoff/robfilt.toml at commit e64e3c3.
+figures were read from an earlier extraction, with 32 um cross cascodes and nfets 1/1.2 as wide on
+the nodes; they have not been read again since. The table gives the filter on the extracted
+integrator (the drawing as it stands) from the whole sign-off run of signoff/robfilt.toml in a
+clean clone of commit 66613b4.
 
 .. list-table::
    :header-rows: 1
@@ -103,34 +104,34 @@ the whole sign-off run of signoff/robfilt.toml at commit e64e3c3.
      - slow_cold
      - fast_hot
    * - Trim code
-     - 16
-     - 12
-     - 23
+     - 14
+     - 22
+     - 6
    * - Integrator DC gain (dB)
-     - 52.36
-     - 48.62
-     - 44.96
+     - 59.01
+     - 45.79
+     - 76.86
    * - Excess phase at 80 MHz (deg)
-     - 0.164
-     - 0.037
-     - 0.442
+     - 0.307
+     - 0.277
+     - 0.428
    * - Parasitic share of INT3's node (%)
-     - 42.9
-     - 47.0
-     - 38.8
+     - 49.0
+     - 52.6
+     - 45.4
    * - CMFB phase margin (deg)
-     - 58.9
-     - 64.3
-     - 60.0
+     - 66.1
+     - 72.5
+     - 61.6
 
-At tt the ac bench reads 79.52 MHz at code 16, 0.535 dB of ripple and 30.80 dB at 240 MHz.
+At tt the ac bench reads 80.03 MHz at code 14, 0.600 dB of ripple and 30.74 dB at 240 MHz.
 
 The lone drawn integrator, biased by kit transistors from bench current sources at I_B = 90 uA
 (benches/integ_block.sp), gave a DC current gain of 43.4 dB at tt, 41.1 dB at slow_cold and
-43.2 dB at fast_hot on the extracted netlist with 32 um cross cascodes, and gives 44.83 dB at
-slow_cold with 48 um ones (signoff run signoff/integrator.toml at commit e64e3c3). Only slow_cold
+43.2 dB at fast_hot on the extracted netlist with 32 um cross cascodes and the narrower nodes, and
+gives 43.00 dB at slow_cold as drawn now (signoff run signoff/integrator.toml at commit f5072ca). Only slow_cold
 is judged, against the specification's 36 dB. The bench builds every bias the way bias_dac does, scaled to its own I_B.
-The PMOS source replica is a plain 106 um diode, and vbx is the node replica taken down by an LVT
+The PMOS source replica is a plain 106 um diode, VBNC a long regular-Vt diode, and vbx is the node replica taken down by an LVT
 follower and back up by a regular-VT diode fed from a long PMOS copy.
 
 Layout fault

@@ -27,57 +27,60 @@ doc/datasheet.rst is the filter's reference manual: pins, operating conditions, 
 corner and crossing, the code-to-cutoff curve, the count-to-cutoff ratio and the tester's trim
 procedure.
 
-The figures below are those of the g_m-loop bias, from the clean-clone CI run of commit 2b8e8b2
-(`signoff run` on every configuration, in `.ci/run`). In every whole-filter run the integrator is
-the drawn cell, extracted from build/gds/integrator.gds with capacitance only; the bias, steering,
-replica, PF branch and slicer are their schematics. Mismatch rows use the kit's mismatch models
-with fixed seeds. The locked corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C, 1.62 V, high R
-and C) and fast_hot (ff, 85 C, 1.98 V, low R and C). The crossings are the sixteen combinations of
-ss or ff, 1.62 or 1.98 V, -40 or 85 C and low or high passives, named PROCESS_VDD_TEMP_PASSIVES
-(for example ss_1v62_85_high). The CI run of the final commit prints every row again.
+The figures below come from `signoff run` on signoff/robfilt.toml, signoff/crossings.toml and
+signoff/integrator.toml in a clean clone of commit 66613b4, the same runs that `.ci/run` makes. In
+every whole-filter run the integrator is the drawn cell, extracted from build/gds/integrator.gds
+with capacitance only; the bias, steering, replica, PF branch and slicer are their schematics.
+Mismatch rows use the kit's mismatch models with fixed seeds. The locked corners are tt (27 C,
+1.8 V), slow_cold (ss, -40 C, 1.62 V, high R and C) and fast_hot (ff, 85 C, 1.98 V, low R and C).
+The crossings, named PROCESS_VDD_TEMP_PASSIVES (for example ss_1v62_85_high), are the sixteen
+combinations of ss or ff, 1.62 or 1.98 V, -40 or 85 C and low or high passives, and four more at
+85 C and 1.62 V: ss and ff with typical passives (ss_1v62_85_typ, ff_1v62_85_typ) and tt with
+high and with typical passives. The CI run of the final commit prints every row again.
 
 | Figure | Limit | Locked corners: worst (where), range | Crossings: worst (where), range |
 |---|---|---|---|
-| Cutoff after trim (MHz) | 76 to 84 | 79.60 (slow_cold), 79.60 to 80.30; 8 samples at tt 78.97 to 80.99 | 70.06 (ss_1v62_85_high, missed), 70.06 to 80.81 |
-| Cutoff at the code trimmed at 27 C and 1.8 V, project row drift (MHz) | 76.8 to 83.2 | 81.41 (slow_cold), 79.96 to 81.41 | 69.26 (ss_1v62_85_high, missed), 69.26 to 81.41; 78.20 to 81.41 at the other twelve |
-| Codes left on each side of the trim, project row trim_spare | at least 2 | 5 (fast_hot), 5 to 13 | 0 at the four 85 C, high-passive crossings (missed), 4 to 14 elsewhere |
-| Passband ripple (dB) | at most 1.0 | 0.617 (fast_hot), 0.50 to 0.617; samples 0.503 to 0.559 | 0.641 (ss_1v98_85_low), 0.50 to 0.641 |
-| Attenuation at 240 MHz (dB) | at least 26 | 30.54 (tt), 30.54 to 30.80 | 30.45 (ff_1v62_m40_low), 30.45 to 34.04 |
-| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.386 (slow_cold), 0.076 to 0.386; samples 0.065 to 0.122 | 0.522 (ff_1v98_m40_high), 0.064 to 0.522 |
-| Count error (%) | at most 4 | 1.34 (fast_hot), 0.36 to 1.34; 4 samples 0.43 to 0.75 | 1.88 (ff_1v62_85_low), 0.11 to 1.88 |
-| Oscillator start (ns) | at most 800 | 197 (slow_cold), 98 to 197 | 270 (ss_1v62_m40_low), 88 to 270 |
-| Integrator DC gain at the trimmed code (dB) | at least 36 | 48.84 (slow_cold); 8 samples 40.08 to 75.20 | 40.38 (ff_1v62_85_high), 40.38 to 57.52 |
-| CMFB phase margin, whole filter (deg) | at least 45 | 58.77 (tt), 58.77 to 64.35; samples at slow_cold 63.05 to 65.03 | 58.06 (ss_1v98_85_low), 58.06 to 65.61 |
-| Power-up (ns) | at most 1000 | 901.1 (slow_cold), 529.6 to 901.1 | 948.6 (ss_1v62_m40_low), 485.1 to 948.6 |
-| Rejection from power-up (dB) | at least 26 | 30.58 (tt), 30.58 to 30.83 | 30.45 (ff_1v62_m40_low), 30.45 to 34.08 |
-| Rejection after a test-mode excursion (dB) | at least 26 | 28.49 (tt) | not run there |
-| Power, mid code, oscillator off (mW) | at most 11 | 8.44 (tt) | not run there |
-| Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 16.87 (tt) | not run there |
-| Headroom at code 31, project row (mV) | at least 50 | not run there | 54.6 (ss_1v62_m40_low), 54.6 to 66.4 at the six 1.62 V crossings it runs at |
-| g_m loop phase margin, project row bias_pm (deg) | at least 45 | 54.1 (fast_hot), 54.1 to 63.6 | 48.8 (ss_1v98_m40_low), 48.8 to 63.8 |
-| Bias start-up from 100 ns and 10 us ramps, project rows | at most 1000 ns, 5 us | 515 ns (slow_cold), settled at the 10 us ramp's end | 515 ns (ss_1v62_m40_high), settled at the ramp's end |
-| g_m R against 27 C, project row gmr_drift (%) | at most 1 | 13.2 (fast_hot, missed) | 16.3 (ff_1v62_m40_low, missed), 8.0 to 16.3 |
-| Model cutoff against transistors (%) | at most 3 | 1.09 (slow_cold), 0.75 to 1.09 | 1.19 (ss_1v62_85_low), 0.46 to 1.19 |
+| Cutoff after trim (MHz) | 76 to 84 | 79.87 (slow_cold), 79.87 to 81.06; 8 samples at tt 79.13 to 81.07 | 78.73 (ss_1v62_m40_low), 78.73 to 81.06 |
+| Cutoff at the code trimmed at 27 C and 1.8 V, project row drift (MHz) | 76.8 to 83.2 | 79.87 (slow_cold), 79.87 to 81.06 | 77.67 (ss_1v98_m40_low), 77.67 to 81.06 |
+| Codes left on each side of the trim, project row trim_spare | at least 2 | 6 (fast_hot), 6 to 14 | 5 (ss_1v62_m40_low), 5 to 14 |
+| Passband ripple (dB) | at most 1.0 | 0.658 (fast_hot), 0.561 to 0.658; samples 0.572 to 0.633 | 0.745 (ss_1v62_m40_low), 0.500 to 0.745 |
+| Attenuation at 240 MHz (dB) | at least 26 | 30.43 (fast_hot), 30.43 to 30.86 | 30.20 (tt_1v62_85_high), 30.20 to 31.48 |
+| THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.649 (slow_cold), 0.050 to 0.649; samples 0.105 to 0.248 | 0.847 (ff_1v98_m40_high), 0.048 to 0.847 |
+| Count error (%) | at most 4 | 0.96 (fast_hot), 0.01 to 0.96; 4 samples 0.05 to 1.11 | 1.91 (ss_1v98_85_high), 0.01 to 1.91 |
+| Oscillator start (ns) | at most 800 | 216 (slow_cold), 105 to 216 | 276 (ss_1v62_m40_low), 87 to 276 |
+| Integrator DC gain at the trimmed code (dB) | at least 36 | 45.79 (slow_cold); 8 samples 36.54 to 49.78 | 43.88 (ss_1v62_m40_low), 43.88 to 78.31 |
+| CMFB phase margin, whole filter (deg) | at least 45 | 61.57 (fast_hot), 61.57 to 72.49 | 61.08 (ss_1v98_85_high), 61.08 to 73.24 |
+| Power-up (ns) | at most 1000 | 847.6 (slow_cold), 557.1 to 847.6 | 878.1 (ss_1v62_m40_low), 443.6 to 878.1 |
+| Rejection from power-up (dB) | at least 26 | 30.47 (fast_hot), 30.47 to 30.90 | 30.27 (tt_1v62_85_high), 30.27 to 31.50 |
+| Rejection after a test-mode excursion (dB) | at least 26 | 29.45 (tt) | not run there |
+| Power, mid code, oscillator off (mW) | at most 11 | 7.03 (tt) | not run there |
+| Input noise at 10 MHz (pA/rtHz), stretch | at most 20 | 16.13 (tt) | not run there |
+| Headroom at code 31, project row (mV) | at least 50 | not run there | 59.0 (ss_1v62_85_high), 59.0 to 67.2 at the six 1.62 V crossings with low or high passives |
+| g_m loop phase margin, project row bias_pm (deg) | at least 45 | 56.08 (fast_hot), 56.08 to 71.88 | 51.95 (ss_1v98_m40_low), 51.95 to 71.88 |
+| Bias start-up from 100 ns and 10 us ramps, project rows | at most 1000 ns, 5 us | 527.4 ns (slow_cold), settled at the 10 us ramp's end | 611.7 ns (ss_1v62_85_high), settled at the ramp's end |
+| g_m R against 27 C, project row gmr_drift (%) | at most 1 | 8.86 (fast_hot, missed) | 14.21 (ss_1v62_m40_low, missed), 2.27 to 14.21 |
+| Model cutoff against transistors (%) | at most 3 | 0.92 (slow_cold), 0.57 to 0.92 | 1.01 (ss_1v62_m40_low), 0.29 to 1.01 |
 | Logic bench, failed checks | 0 | 0 in 62 cases | not run there |
 | Counter outputs unknown after reset | 0 | 0 | not run there |
 | Counter setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.906 (slow), 0.157 (fast), 0 | not run there |
 
 signoff/integrator.toml, on the drawn cell alone: DRC and LVS pass, and the lone integrator's DC
-gain from a bias made by the bench is 44.83 dB at slow_cold (the same CI run); its planted layout fault (a cross
+gain from a bias made by the bench is 43.00 dB at slow_cold (signoff run at commit f5072ca); its planted layout fault (a cross
 device's gate strapped to its own side) fails LVS. signoff/robfilt.toml's three planted faults
 are caught: a cross device on its own side (integrator gain), INT2's capacitors drawn at INT1's
 size (cutoff, a figure of the model) and a synchronous osc-domain clear in the counter (logic
 bench). The 100-sample run of the integrator's gain under mismatch at slow_cold (`make mismatch`
-at commit 2b8e8b2, extracted integrator, g_m-loop bias) has no sample below 36 dB, worst 37.5 dB;
-doc/mismatch.rst gives it with the command that made it.
+at commit f5072ca, extracted integrator) has 2 samples of 100 below 36 dB, worst 34.1 dB, a miss
+listed in signoff/pending (integ_gain_yield); doc/mismatch.rst gives it with the command that
+made it.
 
 The CMFB margin is the lowest of the lone integrator and of every characteristic locus of the
 whole filter's three loops, opened together in normal and in test mode.
 
-The count's K is 0.42411 MHz per count, used unchanged at every corner. It is the measured cutoff
+The count's K is 0.42933 MHz per count, used unchanged at every corner. It is the measured cutoff
 over the measured oscillator frequency times the 3.2 us window, taken from one trimmed typical run
-of the count bench (`signoff sim signoff/robfilt.toml count --corner tt` at commit 2b8e8b2,
-extracted integrator: code 13, cutoff 80.2952 MHz, oscillator 59.1650 MHz), so the count's
+of the count bench (`signoff sim signoff/robfilt.toml count --corner tt` at commit 8f20069,
+extracted integrator: code 14, cutoff 80.0306 MHz, oscillator 58.2523 MHz), so the count's
 quantisation enters only once.
 
 ## Blocks
@@ -158,16 +161,12 @@ main's history. doc/ci_cost.rst gives each bench's cost and figures.
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason. With the g_m
-loop, the cutoff, the drift row and the codes to spare are missed only at the four 85 C,
-high-passive crossings, where the current bound that keeps the headroom at code 31 holds the
-cutoff near 70 MHz; the typical part at 85 C reads 74.55 MHz for the same reason, and with IREF
-at 9 uA it trims at 85 C to only 74.48 MHz, because the bound follows IREF. g_m R against
-27 C misses its 1% row at every corner, the tuning range's steps reach 4.37%, and the mid-code
-I_B floor of the design review is not met, and the count against the cutoff at 27 C and 1.8 V
-reads -1.14% at one of the five corners that `make trim-count` runs (at commit 2b8e8b2, extracted
-integrator), outside its 1% share. The
-power-up at the cold crossings is met now. Three
-budgets of the plan are still not met (INT2's parasitic share, INT3's mode capacitance and the
-excess phase spread), each with three recorded attempts kept as patches in doc/attempts, and the
-list holds two weaknesses found in the benches.
+signoff/pending lists every row and part not met or not built, with its reason. The cutoff, the
+drift row and the codes to spare are met at every corner and crossing, 85 C at 1.62 V included.
+g_m R against 27 C misses its 1% row at every corner and crossing that leaves 27 C, the tuning
+range's steps reach 4.44%, the mid-code I_B floor of the design review is not met, the count
+against the cutoff at 27 C and 1.8 V reads +1.13% at one of the five corners that
+`make trim-count` runs, and 2 of the 100 mismatch samples of `make mismatch` fall below the
+integrator's 36 dB. Three budgets of the plan are still not met (INT2's parasitic share, INT3's
+mode capacitance and the excess phase spread), each with three recorded attempts kept as
+patches in doc/attempts, and the list holds two weaknesses found in the benches.
