@@ -17,10 +17,10 @@ FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+|nan|inf)$")
 NAMES = ("code", "rest_ua", "g0", "knee_neg", "knee_pos", "peak_neg", "peak_pos", "balance_neg", "balance_pos",
          "df_amplitude_ib")
 
-# the count bench's swing from signoff sim signoff/crossings.toml count at commit COUNT_RUN
+# the count bench's swing in the sign-off run of signoff/crossings.toml at commit COUNT_RUN
 # (extracted integrator)
-COUNT_RUN = "2b8e8b2"
-COUNT_LOW, COUNT_HIGH, COUNT_HOT_LOW, COUNT_HOT_HIGH = 0.172, 0.275, 0.241, 0.275
+COUNT_RUN = "66613b4"
+COUNT_LOW, COUNT_HIGH, COUNT_HOT_LOW, COUNT_HOT_HIGH = 0.171, 0.285, 0.255, 0.285
 BUDGET_LOW, BUDGET_HIGH = 0.15, 0.3
 
 
@@ -95,7 +95,7 @@ def page(corners, crossings, command, commit):
         "-------",
         "",
         f"Made by ``{command}`` at commit {commit}: ``signoff sim`` of the limiter bench at the locked",
-        "corners (signoff/robfilt.toml) and at the sixteen crossings (signoff/crossings.toml), on the",
+        "corners (signoff/robfilt.toml) and at the crossings of signoff/crossings.toml, on the",
         "extracted integrator and the other cells' schematics.",
         "",
         "The columns are as follows.",
