@@ -2,7 +2,7 @@ CI cost
 =======
 
 CI runs the unit tests, draws the integrator, and then runs ``signoff run`` on every configuration
-in signoff/ whole: signoff/crossings.toml at its sixteen crossings, signoff/integrator.toml on the
+in signoff/ whole: signoff/crossings.toml at its twenty crossings, signoff/integrator.toml on the
 drawn cell, and signoff/robfilt.toml at the three locked corners with its mismatch samples and its
 three planted faults. Every corner, crossing, sample, fault and row still runs. Only the cost of
 each bench run was cut.
@@ -49,6 +49,10 @@ A clean clone's ``time bash .ci/run`` with an empty HOME on an 8-core machine:
      - 19.8
      - crossings OPEN (cutoff, trim_spare, drift, gmr_drift), integrator PASS, robfilt OPEN
        (gmr_drift)
+   * - 8f107ed (the wider nodes, twenty crossings)
+     - 87.6
+     - 26.6
+     - crossings OPEN (gmr_drift), integrator PASS, robfilt OPEN (gmr_drift)
 
 The run at fcf6ec8 shared the machine with up to four other simulations for part of its time, so
 its wall time and the run folders' seconds below are inflated by about a quarter. Its user time
@@ -81,6 +85,13 @@ The run at 2b8e8b2 ran alone on an 8-core AMD EPYC machine on which the count at
 user time by ``signoff sim`` at 2b8e8b2, as on the machine of c55f529. Every verdict and every
 figure in the README's table came out as in the run at ac15fa5. On a 2-core machine of that speed
 the run would need about 33 minutes of wall time (not run on such a machine).
+
+The run at 8f107ed ran alone on an 8-core AMD EPYC machine. Its crossings configuration has four
+more crossings than at 2b8e8b2 (ss and ff with typical passives, and tt with high and with typical
+passives, each at 85 C and 1.62 V), a quarter more runs of every crossing bench, and the drift
+bench reads an operating point ahead of its ac run. On a 2-core machine of that speed the run
+would need about 45 minutes of wall time (its user time over two cores; not run on such a
+machine).
 
 Commits not in main's history
 -----------------------------

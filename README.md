@@ -149,15 +149,13 @@ own Python. .ci/run makes the same installs.
 
 The test command is `make test`.
 
-CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 64.1 CPU-minutes of user time
-and 19.8 minutes of wall time at commit 2b8e8b2 on an 8-core AMD EPYC machine, with four sign-off
-runs side by side, inside the 150 CPU-minute budget. The cost depends on the machine. The benches of
-commit ac15fa5, which differ from these only in comments and in how drift calls its trim sweep, took
-51.4 CPU-minutes on a faster machine. At commit 3b9688d, whose benches differ from ac15fa5's only in
-the count's start and the tones' length, a slower 8-core machine took 175.5 CPU-minutes and 52.4
-minutes of wall time, over the budget. On a 2-core machine of that speed the run would need about 90
-minutes of wall time (its user time over two cores; not run on such a machine). Neither commit is in
-main's history. doc/ci_cost.rst gives each bench's cost and figures.
+CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 87.6 CPU-minutes of user time
+and 26.6 minutes of wall time at commit 8f107ed on an 8-core AMD EPYC machine, with four sign-off
+runs side by side, inside the 150 CPU-minute budget. The cost depends on the machine: at commit
+3b9688d, a commit not in main's history with fewer crossings, a slower 8-core machine took
+175.5 CPU-minutes. On a 2-core machine of the 8f107ed machine's speed the run would need about
+45 minutes of wall time (its user time over two cores; not run on such a machine).
+doc/ci_cost.rst gives each bench's cost and figures.
 
 ## Open items
 
