@@ -133,7 +133,7 @@ xnd4 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2 ad=2.784 as=2.784 pd=
 * nmos cascode bias at ib/4
 * one long regular-vt diode. its overdrive rises with current and heat as the copies' v_dsat does,
 * and its threshold over the lvt cascodes' gives the rest, so the copies keep 70 to 140 mv of margin
-* from the cold low codes to the hot bound. a weak-inversion stack here gave 0.3 v cold and none hot
+* from the cold low codes to the hot bound
 xkm vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
 xkd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 

@@ -803,9 +803,8 @@ point against the code on a scratch copy (schematic) showed why more current did
 copies' margin to saturation was 246 to 311 mV at -40 C but only 29 to 48 mV at 85 C, because the
 VBNC stack's wide weak-inversion diode carries a threshold that falls with heat while the copies'
 V_DSAT rises, and VBX's long PMOS copy and the node replica's cascode left saturation as I_B rose.
-Four attempts were run on scratch copies of commit 02181c0 (ac and drift at the eight 85 C
-conditions and headroom at the six 1.62 V crossings with ``signoff sim signoff/crossings.toml``,
-extracted integrator, other blocks schematic).
+Four attempts were run on scratch copies of commit 02181c0 (ac and headroom, and drift where it is
+named, with ``signoff sim signoff/crossings.toml``, extracted integrator, other blocks schematic).
 
 1. The bound alone at 200 uA (xln and xlc at 25 fingers). At 1.62 V the cutoff peaked at codes 13
    to 21 at 72.5 to 77.9 MHz and fell above them, and headroom at code 31 failed at five of the six
@@ -813,17 +812,20 @@ extracted integrator, other blocks schematic).
 2. VBNC from a self-cascoded pair, the wide diode's gate moved onto VBNC so that VBNC would follow
    the overdrive. VBNC fell to about one threshold, the copies sat in triode at every corner
    (-250 to -390 mV of margin) and the cutoff read 2 to 5 MHz (probe, schematic). Not kept.
-3. In the bias alone: VBNC from one long regular-Vt diode, VBX's PMOS fed from a diode of its own,
+3. In the bias and the PF branch alone: VBNC from one long regular-Vt diode, VBX's PMOS fed from a diode of its own,
    the node replica's cascode and the PF branch's reference mirror wider, and the bound swept from
-   160 to 224 uA. At 160 uA headroom held (57.3 to 82.5 mV) and the typical-passive conditions
-   trimmed to 79.9 to 80.4 MHz, but the 1.62 V high-passive crossings stopped at code 31 at 74.74
-   (ss), 76.75 (ff) and 76.00 MHz (tt), with drift 74.16 MHz at ss_1v62_85_high. At 168 and
-   176 uA every cutoff was met and headroom fell to 19.5 to 44 mV, at the copy cascodes that land
-   through the steering and at INT3's CMFB trim sources in test mode: near 170 uA the integrator's
-   own stacks ran out, not the bias. Its whole sign-off run also showed VBX's new PMOS raising the
-   lone integrator's residual at slow_cold (46.3 dB, worst sample 37.2 dB), and the bias bench
-   stopped at five 1.62 V, 85 C crossings, where neither the g_m loop nor the limiter had gain
-   above one at code 16 or 31.
+   160 to 224 uA with the VBNC diode from w = 1 to 1.25 um. With the diode at 1.1 um and the bound
+   at 160 uA headroom held (57.3 to 82.5 mV) and the typical-passive conditions trimmed to 79.9 to
+   80.4 MHz, but the 1.62 V high-passive crossings stopped at code 31 at 74.74 (ss), 76.75 (ff) and
+   76.00 MHz (tt), with drift 74.16 MHz at ss_1v62_85_high. With the diode at 1 um, which gives the
+   copies more drain voltage, every cutoff was met at 160 and 168 uA (76.66 and 77.22 MHz and up),
+   but headroom fell to 30.7 and 19.5 mV, at the copy cascodes that land through the steering and
+   at INT3's CMFB trim sources in test mode; at 168 and 176 uA with VBPC lowered for those trim
+   sources the cutoff fell again (74.28 and 73.45 MHz at ss_1v62_85_high). Near 170 uA the
+   integrator's own stacks ran out, not the bias. The whole sign-off run of the 1.1 um, 160 uA form
+   also showed VBX's new PMOS raising the lone integrator's residual at slow_cold (46.3 dB, worst
+   sample 37.2 dB), and the bias bench stopped at five 1.62 V, 85 C crossings, where at one of its
+   codes neither the g_m loop nor the limiter had gain above one.
 4. The circuit as it stands. Every nfet on the integrating nodes (diode, cross pair and its
    cascodes, copies and their cascodes, CMFB sense) is 1.2 times wider, with every replica of
    them in the bias, PF branch, replica and slicer, so a held g_m needs 1/1.2 of the current at a

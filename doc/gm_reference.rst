@@ -29,13 +29,14 @@ about a third of the step.
 
 A current bound caps I_B near 160 uA. A PMOS copy of I_B / 8 (cascoded at VBPC) is compared with
 20 uA from IREF, and the excess, mirrored nine times onto the mirror's input, pushes VBP back up.
-The bound sits where code 31 still leaves every device of the integrators, the PF branch and the
-bias 50 mV beyond saturation at 85 C and 1.62 V in both modes. It reaches that current because
-the integrators' nfets are wide enough to give the hot g_m at a modest overdrive, and because
-VBNC, a long regular-Vt diode, keeps the copies 70 to 140 mV beyond saturation from cold to hot.
 Without it, at 85 C and the top codes of the slow and low-resistance corners the copies cannot
 reach the asked g_m, and the loop runs on into a second operating point with the replica in triode
 at 16 to 22 mA (doc/failures.rst, "The g_m loop without a bound").
+
+The bound sits where code 31 still leaves every device of the integrators, the PF branch and the
+bias 50 mV beyond saturation at 85 C and 1.62 V in both modes. It reaches that current because
+the integrators' nfets are wide enough to give the hot g_m at a modest overdrive, and because
+VBNC, a long regular-Vt diode, moves the copies' drains with their V_DSAT from cold to hot.
 
 Numbers against Y1 to Y5
 ------------------------
