@@ -41,9 +41,10 @@ Pins
    * - OUTP, OUTN
      - output
      - differential voltage, for a next stage of up to 0.2 pF per pin; at tt and the trimmed code
-       the outputs sit about 80 mV below VDD (drift bench at commit 3e6fade); the level moves with
-       the corner and the code, from 40 to 148 mV over the corners and crossings at the codes
-       trimmed at 27 C (drift bench in the CI run at commit 8f107ed)
+       the outputs sit about 80 mV below VDD (drift bench at commit 3e6fade, extracted
+       integrator); the level moves with the corner and the code, from 40 to 148 mV over the
+       corners and crossings at the codes trimmed at 27 C (drift bench in the CI run at commit
+       8f107ed, extracted integrator)
    * - COUNT[9:0]
      - output
      - oscillator cycles in the 3.2 us window, valid while DONE is high

@@ -380,7 +380,8 @@ covers it, or says that none does yet.
        THD 0.847% there. The wider nodes that carry 85 C hold g_m at less current.
      - thd at mid code at every crossing, CI crossings run; the THD figures are in the README.
    * - Z1
-     - At 85 C and 1.62 V the bound near 128 uA held the tuned cutoff at 69 to 76 MHz.
+     - At 85 C, 1.62 V the bound near 128 uA held the tuned cutoff at 69 to 76 MHz (ac, drift at
+       02181c0, extracted).
      - serious
-     - Nodes 1.2 times wider, VBNC tracking V_DSAT, bound near 160 uA.
-     - ac, drift and headroom at every crossing, CI.
+     - Nodes 1.2 times wider, VBNC tracks V_DSAT, bound 160 uA.
+     - ac, drift, headroom in CI.

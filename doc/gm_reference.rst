@@ -97,19 +97,21 @@ share.
      - doc/trim_count.rst
    * - half a code step
      - +-1.3 to 1.7% low, under +-1% above mid code
-     - +-1.97% at the largest step (tt), about +-1.2% at code 16
+     - +-1.97% at the largest step (tt), about +-1.2% at code 16 (ac in the run at commit
+       66613b4, extracted integrator)
    * - g_m R over -40 to 85 C and 1.62 to 1.98 V
      - +-1%
-     - -4.7 to +3.4% below the bound (bias bench, codes 0 and 16 at the locked corners and the
-       crossings); above the bound g_m R falls with the held current
+     - -4.7 to +3.4% below the bound (bias bench in the run at commit 66613b4, schematic bias,
+       codes 0 and 16 at the locked corners and the crossings); above the bound g_m R falls with
+       the held current
    * - excess phase with temperature
      - +-0.15 deg
      - not separated from the drift row
 
 The drift row itself (cutoff at the corner's own temperature and supply, at the code trimmed at
 27 C and 1.8 V) is the figure that counts, and it reads -1.97 to +0.83% at every crossing and
-locked corner, although g_m R moves by more than its share: the g_m loop's low gain leaves part of
-the temperature correction to the open-loop bias, which happens to track.
+locked corner (drift in the run at commit 66613b4, extracted integrator), although g_m R moves by
+more than its share; no run separates the two.
 
 Loop stability and start-up
 ---------------------------
