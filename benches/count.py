@@ -1,4 +1,10 @@
-"""count: trim, then test mode with the cosimulated counter; cutoff inferred from the count."""
+"""count: trim, then test mode with the cosimulated counter; cutoff inferred from the count.
+
+A row with at = {code = [...]} sets SIGNOFF_CODE, and the bench then runs test mode at that
+code, against the ac cutoff at the same code, in place of the trimmed one.
+"""
+
+import os
 
 import numpy as np
 
@@ -33,8 +39,29 @@ def oscillation(time, wave):
         raise ValueError(f"no oscillation in the settled window (amplitude {amplitude * 1e3:.3g} mV)")
     crossings = time[rising] - shifted[rising] * (time[rising + 1] - time[rising]) / (shifted[rising + 1] - shifted[rising])
     frequency = (len(crossings) - 1) / (crossings[-1] - crossings[0])
-    reached = np.where((time > TE_RISE) & (np.abs(shifted) >= 0.9 * amplitude))[0]
-    return frequency, amplitude, time[reached[0]] - TE_RISE
+    return frequency, amplitude, held_from(time, shifted, frequency, amplitude)
+
+
+def held_from(time, shifted, frequency, amplitude):
+    """Time from te to 90% of the amplitude, after which the state's peaks stay at 90% or more.
+
+    The record from te to the end of the settled window is cut into pieces of 1.25 half
+    periods, a half period apart, so that each holds a peak of the state. The start is the
+    first time the state reaches 90% after the last piece whose peak falls short: te's own
+    kick, where the oscillation then dies down and builds again, is not its start.
+    """
+    half = 0.5 / frequency
+    held = TE_RISE
+    for begin in np.arange(TE_RISE, SETTLED[1] - 1.25 * half, half):
+        piece = (time >= begin) & (time < begin + 1.25 * half)
+        if not piece.any():
+            raise ValueError(f"no point in the piece from {begin * 1e9:.1f} ns")
+        if np.abs(shifted[piece]).max() < 0.9 * amplitude:
+            held = begin + 1.25 * half
+    reached = np.where((time > held) & (np.abs(shifted) >= 0.9 * amplitude))[0]
+    if not len(reached):
+        raise ValueError("the state never holds 90% of its amplitude")
+    return time[reached[0]] - TE_RISE
 
 
 def envelope(time, wave, frequency, amplitude):
@@ -81,9 +108,24 @@ def swing_share(difference, total, level):
     return state / drop
 
 
+def set_code():
+    """The code that the run's SIGNOFF_CODE names, or None where it names none."""
+    text = os.environ.get("SIGNOFF_CODE", "").strip()
+    if not text:
+        return None
+    code = float(text)
+    if code != int(code) or int(code) not in bench.CODES:
+        raise ValueError(f"SIGNOFF_CODE {text} is not a code from 0 to 31")
+    return int(code)
+
+
 def main():
     level = bench.vdd()
-    code, cutoffs, _ = bench.trim_search()
+    code = set_code()
+    if code is None:
+        code, cutoffs, _ = bench.trim_search()
+    else:
+        cutoffs = bench.trim(bench.code_sweep([code], "code_set"))[1]
     cutoff = cutoffs[code]
 
     omega = 2 * np.pi * CAPACITANCE_HZ
@@ -117,20 +159,21 @@ meas tran done_level find v(done) at={READ_AT}
         raise bench.SimulationError("the counter never raised done")
     count = sum(1 << bit for bit in range(10) if found[f"bit{bit}"] > level / 2)
 
+    inferred = K_MHZ_PER_COUNT * count * 1e6
+    print(f"code = {code}")
+    print(f"cutoff_mhz = {cutoff / 1e6:.4f}")
+    print(f"count = {count}")
+    print(f"inferred_mhz = {inferred / 1e6:.4f}")
+    print(f"count_err_pct = {abs(inferred - cutoff) / cutoff * 100:.3f}", flush=True)
+
     time, wave = measure.read_wrdata(bench.folder() / "int3.txt", 2)
     frequency, amplitude, start = oscillation(time, wave)
     kick, growth = envelope(time, wave, frequency, amplitude)
     out_time, difference, _, total = measure.read_wrdata(bench.folder() / "outputs.txt", 4)
     late = (out_time >= SETTLED[0]) & (out_time <= SETTLED[1])
     share = swing_share(difference[late], total[late], level)
-    inferred = K_MHZ_PER_COUNT * count * 1e6
     c_normal, c_test = found["c_normal"], found["c_test"]
 
-    print(f"code = {code}")
-    print(f"cutoff_mhz = {cutoff / 1e6:.4f}")
-    print(f"count = {count}")
-    print(f"inferred_mhz = {inferred / 1e6:.4f}")
-    print(f"count_err_pct = {abs(inferred - cutoff) / cutoff * 100:.3f}")
     print(f"osc_mhz = {frequency / 1e6:.4f}")
     print(f"osc_ratio = {frequency / cutoff:.5f}")
     print(f"amplitude_mv = {amplitude * 1e3:.2f}")

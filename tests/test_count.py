@@ -56,3 +56,50 @@ def test_swing_share_rejects_outputs_above_vdd():
     wave = 1e-3 * np.sin(2 * np.pi * F_OSC * time)
     with pytest.raises(ValueError):
         count.swing_share(wave, 2 * 1.9 + wave, 1.8)
+
+
+def test_code_unset_means_the_trim(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    assert count.set_code() is None
+
+
+@pytest.mark.parametrize("text, code", [("0", 0), ("1", 1), ("31", 31), ("4.0", 4)])
+def test_code_from_the_row(monkeypatch, text, code):
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    assert count.set_code() == code
+
+
+@pytest.mark.parametrize("text", ["32", "-1", "2.5", "low"])
+def test_code_outside_the_dac_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    with pytest.raises(ValueError):
+        count.set_code()
+
+
+def test_start_from_growth():
+    tau, kick, amplitude = 80e-9, 1e-3, 40e-3
+    time, wave = start_up(tau, kick=kick, amplitude=amplitude)
+    start = count.oscillation(time, wave)[2]
+    # the envelope reaches 0.9 of the amplitude at tau ln(0.9 A / kick), the state within a half period after
+    growth = tau * np.log(0.9 * amplitude / kick)
+    assert growth - STEP <= start <= growth + 0.5 / F_OSC + STEP
+
+
+def test_start_after_a_kick_that_dies_down():
+    # te's kick rings at 20 mV and decays; the oscillation then builds from 10 uV to 7 mV
+    time = np.arange(0, count.STOP, STEP)
+    since = np.clip(time - count.TE_RISE, 0, None)
+    size = np.maximum(20e-3 * np.exp(-since / 30e-9), np.minimum(10e-6 * np.exp(since / 150e-9), 7e-3))
+    wave = 0.3 + np.where(time > count.TE_RISE, size * np.sin(2 * np.pi * F_OSC * since), 0)
+    start = count.oscillation(time, wave)[2]
+    growth = 150e-9 * np.log(0.9 * 7e-3 / 10e-6)
+    assert growth - STEP <= start <= growth + 0.5 / F_OSC + STEP
+
+
+def test_start_with_a_kick_above_the_amplitude_that_never_dips():
+    # a kick at 1.5 times the amplitude that settles onto it: the state holds 90% from te's edge
+    time = np.arange(0, count.STOP, STEP)
+    since = np.clip(time - count.TE_RISE, 0, None)
+    size = 40e-3 * (1 + 0.5 * np.exp(-since / 50e-9))
+    wave = 0.3 + np.where(time > count.TE_RISE, size * np.sin(2 * np.pi * F_OSC * since), 0)
+    assert count.oscillation(time, wave)[2] <= 0.25 / F_OSC + STEP
