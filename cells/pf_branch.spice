@@ -33,25 +33,35 @@ xmtc td vbpc pt vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=0.75 nf=20 ad=24.65 as=2
 
 * the excess over the state copy, in a diode that cuts off at the clip
 * regular vt, so the lvt pair above it leaves its tail some headroom
-xdp xp xp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdn xn xn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* two 0.75/0.5 units, the same unit as the damping mirrors below: in weak inversion (-40 c, low
+* codes) the pair's gain over the diode is only the ratio of their slope factors, about 1.3, so
+* the damping must hold its ratio there too; a 1.5 um diode under 3.35 um mirrors read 2.5 at
+* -40 c against 2.1 at 85 c, and the pair no longer beat the damping at ss, -40 c, codes 0 and 1
+xdp xp xp vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=2
+xdn xn xn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=2
 
 * pair splitting a fixed tail by the ratio of the two excesses, same side: negative conductance
 * a side takes the whole tail once the other diode cuts off, so both clips are at zero current
 xpairp inp xp cs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpairn inn xn cs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * tail near weak inversion for the low source of the pair; the pair is wide for the same reason
-xtd td td vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
-xtail cs tg vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+* nine fingers of the diode's ten: with the tail's low drain the tail reads 0.77 to 0.84 of the
+* diode, which sets the tail at 0.96 to 1.12 times the two damping mirrors' rest current, so the
+* balance sits near the clip; the gates stay at l=1, as longer ones take the tail too long to
+* turn on at the lowest currents
+xtd td td vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
+xtail cs tg vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=1 nf=9 ad=26.1 as=26.1 pd=182.6 ps=182.6
 xtailon td en tg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtailoff tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * crossed mirrors of the excesses: damping from the same diodes, so its lag matches the pair's
 * past the clip the damping keeps rising while the pair is flat, which pins the amplitude
-* their width sets where it overtakes the pair: 3.35 um gives 0.17 to 0.28 i_b over the crossings
-xcrossp inn xp sx vss sky130_fd_pr__nfet_01v8 w=3.35 l=0.5 ad=0.972 as=0.972 pd=7.28 ps=7.28
-xcrossn inp xn sx vss sky130_fd_pr__nfet_01v8 w=3.35 l=0.5 ad=0.972 as=0.972 pd=7.28 ps=7.28
-xcrosson sx en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* four units against the diode's two: a ratio of 1.93 to 1.96 from -40 c at code 0 to 85 c at
+* code 31, where it sets the balance near the clip
+xcrossp inn xp sx vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=4
+xcrossn inp xn sx vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=4
+* wide, so its drop does not degenerate the damping mirrors at the hot top code
+xcrosson sx en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * wire loads
 cwgr gr vss 5f
