@@ -11,9 +11,9 @@ import numpy as np
 from robfilt import bench, measure
 
 # f_c / (f_osc x 3.2 us) of one trimmed typical run, used unchanged at every corner:
-# signoff sim signoff/robfilt.toml count --corner tt at commit 8f20069, code 14,
-# f_c 80.0306 MHz, f_osc 58.2523 MHz
-K_MHZ_PER_COUNT = 0.42933
+# signoff sim signoff/robfilt.toml count --corner tt at commit 8dd8eac, code 14,
+# f_c 80.0214 MHz, f_osc 58.3268 MHz
+K_MHZ_PER_COUNT = 0.42873
 
 # te rises 10 ns into the run, from the normal-mode operating point, 10 ns before clk_ref's
 # first edge; the counter raises done 4.32 us later, two edges to take te in, eight to wait,
