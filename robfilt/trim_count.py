@@ -52,14 +52,25 @@ def figures(log):
     return values
 
 
+def set_code(header):
+    """The code that a row's at = {code = ...} set for the run, or None for a run that trims."""
+    found = re.findall(r"(?m)^\.param code=(\S+)$", header)
+    return found[-1] if found else None
+
+
 def runs(root):
-    """{corner: figures and conditions} of every count run under root, one run per corner of CORNERS."""
+    """{corner: figures and conditions} of every trimmed count run under root, one run per corner of
+    CORNERS. Runs at a code that a row sets (the count bench's rows at codes 0 and 1) are left out:
+    the tester trims, so only the trimmed runs belong here."""
     found = {}
     for folder in sorted(Path(root).glob("*/spec/count/*")):
         if not folder.is_dir():
             continue
         try:
-            each = conditions((folder / "header.spice").read_text())
+            text = (folder / "header.spice").read_text()
+            if set_code(text) is not None:
+                continue
+            each = conditions(text)
             each.update(figures((folder / "command.log").read_text()))
         except ValueError as error:
             raise ValueError(f"{folder}: {error}") from error

@@ -121,3 +121,16 @@ def test_page_within_the_limit(tmp_path):
         write_run(tmp_path, corner, log=log)
     text = trim_count.page(trim_count.runs(tmp_path), "abc1234", ["signoff sim one"])
     assert "Every error lies within 1%, worst -0.80% at tt." in text
+
+
+def test_runs_leave_out_a_set_code(tmp_path):
+    every_run(tmp_path)
+    # the same corner again at a code that a row sets, as signoff sim names such a run
+    folder = tmp_path / "crossings" / "spec" / "count" / "ss_1v62_m40_high_code_0_temp_27.0_vdd_1.8"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(header("ss_1v62_m40_high").replace("* ss_1v62_m40_high", "* ss_1v62_m40_high code=0", 1)
+                                         + ".param code=0\n")
+    (folder / "command.log").write_text(LOG.replace("code = ", "code = 0\n# ", 1))
+    found = trim_count.runs(tmp_path)
+    assert list(found) == list(trim_count.CORNERS)
+    assert found["ss_1v62_m40_high"]["code"] == trim_count.figures(LOG)["code"]
