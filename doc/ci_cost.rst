@@ -246,7 +246,8 @@ ff_1v62_m40_high. The count went back to 0.4 ns and K to 0.42411 on a reading of
 larger warp at one corner; the counts show it was not: the four crossings read the same counts
 at both caps (187, 192, 190 and 189), so their errors moved with K alone, and at 0.4 ns they read
 -1.14 to +0.90% (doc/trim_count.rst, at ac15fa5 and again at 2b8e8b2). Neither cap holds all five
-corners within 1%, for the reason signoff/pending gives under trim_count. The count stays at 0.4 ns, whose warp is
+corners within 1% on that circuit, for the reason in doc/failures.rst ("The count against the cutoff
+at 27 C and 1.8 V"). The count stays at 0.4 ns, whose warp is
 the smaller, and CI's run at ac15fa5 ran it there. For the code sweeps' operating points,
 nodesets from a first operating point did not spare gmin stepping, and a gmin factor of
 100 saved 7% of the iterations with the same responses; not kept.

@@ -111,17 +111,18 @@ was trimmed as mobility moves with temperature, and IREF's own value cancels. Th
 offsets the resistor's temperature coefficient (doc/gm_reference.rst). I_B is bounded near
 160 uA, where code 31 still leaves every device 50 mV beyond saturation at 85 C and 1.62 V, and
 above the bound the cutoff stops rising. The typical part trims at code 14, with I_B = 103.9 uA at
-mid code, and draws 7.03 mW at mid code (thd and power benches in the run at commit 66613b4
+mid code, and draws 7.03 mW at mid code (thd and power benches in the run at commit 1fb1ca7
 described under Results, schematic bias, extracted integrator).
 
 Results
 -------
 
-The figures come from ``signoff run`` on signoff/robfilt.toml, signoff/crossings.toml and
-signoff/integrator.toml in a clean clone of commit 66613b4. In every run the integrator is the
-drawn cell, extracted from its layout with capacitance only, and the bias (the g_m loop),
-steering, replica, PF branch and slicer are their schematics. Every figure is taken at the code
-that the bench's own trim picks at that corner. The model's error in the same tables comes from the
+The figures come from ``signoff run`` on signoff/robfilt.toml and signoff/crossings.toml in a
+clean clone of commit 1fb1ca7. In every run the integrator is the drawn cell, extracted from its
+layout with capacitance only, and the bias (the g_m loop), steering, replica, PF branch and slicer
+are their schematics. Every figure is taken at the code that the bench's own trim picks at that
+corner, except the count's two project rows at codes 0 and 1 (section "Test mode and the
+count-to-cutoff ratio"). The model's error in the same tables comes from the
 model bench of those runs, and doc/records.rst (``make records`` at commit 3e6fade) sets the model
 beside the transistors at every corner and crossing.
 
@@ -145,16 +146,16 @@ At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and
      -
    * - Cutoff (MHz)
      - 76 to 84
-     - 80.03
-     - 79.87
+     - 80.02
+     - 79.86
      - 81.06
-     - 79.13 to 81.07 at tt
+     - 79.11 to 81.06 at tt
    * - Passband ripple (dB)
      - at most 1.0
-     - 0.600
-     - 0.561
+     - 0.599
+     - 0.560
      - 0.658
-     - 0.572 to 0.633 at tt
+     - 0.571 to 0.633 at tt
    * - Attenuation at 240 MHz (dB)
      - at least 26
      - 30.74
@@ -169,14 +170,14 @@ At the locked corners (tt: 27 C, 1.8 V; slow_cold: ss, -40 C, 1.62 V, high R and
      - 0.105 to 0.248 at tt
    * - Count error (%)
      - at most 4
-     - 0.22
-     - 0.01
-     - 0.96
-     - 0.05 to 1.11 at tt (4 samples)
+     - 0.35
+     - 0.14
+     - 0.56
+     - 0.46 to 0.83 at tt (4 samples)
    * - Oscillator start (ns)
      - at most 800
-     - 123
-     - 216
+     - 115
+     - 165
      - 105
      -
    * - Integrator DC gain (dB)
@@ -252,25 +253,25 @@ or high passives, which leave the least room:
      - Headroom (mV)
      - Model error (%)
    * - ss_1v62_m40_low
-     - 78.73
-     - 0.745
+     - 78.72
+     - 0.744
      - 31.48
-     - 0.102
-     - 1.30
-     - 276
+     - 0.101
+     - 1.42
+     - 197
      - 43.88
      - 73.0
      - 878
      - 31.50
      - 67.2
-     - 1.01
+     - 1.00
    * - ss_1v62_m40_high
-     - 79.87
-     - 0.561
+     - 79.86
+     - 0.560
      - 30.86
      - 0.649
-     - 0.01
-     - 216
+     - 0.14
+     - 165
      - 45.79
      - 72.5
      - 848
@@ -278,51 +279,51 @@ or high passives, which leave the least room:
      - not run
      - 0.92
    * - ss_1v62_85_low
-     - 78.88
-     - 0.709
+     - 78.86
+     - 0.708
      - 31.31
      - 0.059
-     - 0.94
+     - 1.06
      - 127
      - 51.95
      - 62.0
      - 671
      - 31.37
      - 63.0
-     - 0.99
+     - 0.98
    * - ss_1v62_85_high
-     - 79.55
+     - 79.54
      - 0.500
      - 30.65
-     - 0.198
-     - 0.92
+     - 0.197
+     - 1.33
      - 105
      - 48.03
      - 62.1
      - 594
      - 30.72
      - 59.0
-     - 0.91
+     - 0.90
    * - ss_1v98_m40_low
-     - 80.32
-     - 0.721
-     - 30.90
-     - 0.106
-     - 1.12
-     - 244
+     - 80.31
+     - 0.720
+     - 30.89
+     - 0.105
+     - 0.71
+     - 176
      - 47.03
      - 72.8
      - 840
      - 30.90
      - not run
-     - 0.66
+     - 0.65
    * - ss_1v98_m40_high
-     - 80.26
-     - 0.535
+     - 80.25
+     - 0.534
      - 30.64
      - 0.702
-     - 1.10
-     - 188
+     - 0.97
+     - 138
      - 49.60
      - 72.4
      - 817
@@ -330,77 +331,77 @@ or high passives, which leave the least room:
      - not run
      - 0.45
    * - ss_1v98_85_low
-     - 79.01
-     - 0.697
+     - 78.99
+     - 0.696
      - 31.23
      - 0.048
-     - 0.55
-     - 116
+     - 0.68
+     - 108
      - 78.31
      - 61.3
      - 663
      - 31.29
      - not run
-     - 0.67
+     - 0.66
    * - ss_1v98_85_high
-     - 80.04
+     - 80.03
      - 0.500
      - 30.51
-     - 0.195
-     - 1.91
-     - 95
+     - 0.194
+     - 1.79
+     - 87
      - 76.31
      - 61.1
      - 567
      - 30.57
      - not run
-     - 0.51
+     - 0.50
    * - ff_1v62_m40_low
-     - 80.11
-     - 0.690
+     - 80.10
+     - 0.689
      - 30.84
-     - 0.129
-     - 1.38
-     - 193
+     - 0.130
+     - 1.51
+     - 185
      - 45.90
      - 72.9
      - 640
      - 30.84
      - 61.3
-     - 0.72
+     - 0.71
    * - ff_1v62_m40_high
      - 79.75
-     - 0.501
+     - 0.500
      - 30.65
-     - 0.776
-     - 0.67
-     - 164
+     - 0.775
+     - 0.54
+     - 155
      - 47.34
      - 72.6
      - 666
      - 30.68
      - not run
-     - 0.55
+     - 0.54
    * - ff_1v62_85_low
-     - 80.72
+     - 80.71
      - 0.658
      - 30.50
      - 0.057
-     - 0.54
-     - 114
+     - 1.20
+     - 106
      - 52.58
      - 62.1
-     - 621
+     - 620
      - 30.55
-     - 59.0
+     - 62.2
      - 0.78
    * - ff_1v62_85_high
      - 79.73
      - 0.503
      - 30.35
-     - 0.248
-     - 1.77
-     - 96
+     - 0.249
+     - 2.17
+     - 95
      - 48.49
      - 62.2
      - 465
@@ -408,12 +409,12 @@ or high passives, which leave the least room:
      - 59.7
      - 0.62
    * - ff_1v98_m40_low
-     - 79.48
-     - 0.687
+     - 79.47
+     - 0.686
      - 31.08
-     - 0.136
-     - 1.15
-     - 195
+     - 0.137
+     - 1.28
+     - 178
      - 48.86
      - 73.2
      - 625
@@ -425,8 +426,8 @@ or high passives, which leave the least room:
      - 0.500
      - 30.43
      - 0.847
-     - 1.43
-     - 155
+     - 1.29
+     - 146
      - 51.46
      - 72.6
      - 639
@@ -438,7 +439,7 @@ or high passives, which leave the least room:
      - 0.658
      - 30.43
      - 0.050
-     - 0.96
+     - 0.56
      - 105
      - 76.86
      - 61.6
@@ -450,22 +451,22 @@ or high passives, which leave the least room:
      - 80.28
      - 0.511
      - 30.22
-     - 0.247
-     - 1.60
+     - 0.248
+     - 2.00
      - 87
      - 63.74
      - 61.5
      - 444
      - 30.28
      - not run
-     - 0.29
+     - 0.28
    * - ss_1v62_85_typ
-     - 80.02
-     - 0.602
+     - 80.01
+     - 0.601
      - 30.74
      - 0.082
-     - 0.33
-     - 114
+     - 0.21
+     - 115
      - 50.21
      - 61.9
      - 577
@@ -474,11 +475,11 @@ or high passives, which leave the least room:
      - 0.94
    * - ff_1v62_85_typ
      - 78.89
-     - 0.556
+     - 0.555
      - 30.91
      - 0.099
-     - 0.13
-     - 107
+     - 0.00
+     - 106
      - 51.35
      - 62.4
      - 540
@@ -486,12 +487,12 @@ or high passives, which leave the least room:
      - not run
      - 0.65
    * - tt_1v62_85_high
-     - 80.47
+     - 80.46
      - 0.500
      - 30.20
      - 0.222
-     - 1.37
-     - 103
+     - 1.24
+     - 95
      - 47.83
      - 61.9
      - 532
@@ -499,25 +500,25 @@ or high passives, which leave the least room:
      - not run
      - 0.79
    * - tt_1v62_85_typ
-     - 79.44
-     - 0.579
+     - 79.43
+     - 0.578
      - 30.85
-     - 0.089
-     - 0.01
+     - 0.090
+     - 0.14
      - 106
      - 50.79
      - 62.0
      - 508
      - 30.91
      - not run
-     - 0.88
+     - 0.87
 
 
 Every row is met at all twenty crossings and at the locked corners, except g_m R against 27 C
 (gmr_drift, a project row), which misses at every corner and crossing that leaves 27 C and stands
 open in signoff/pending with the attempts made in doc/failures.rst. The cutoff at the code
-trimmed at 27 C and 1.8 V (the project row drift) reads 77.67 to 81.06 MHz over the crossings and
-79.87 to 81.06 MHz at the locked corners, and every trim leaves at least five codes on each side.
+trimmed at 27 C and 1.8 V (the project row drift) reads 77.66 to 81.06 MHz over the crossings and
+79.86 to 81.06 MHz at the locked corners, and every trim leaves at least five codes on each side.
 The g_m loop's phase margin (bias_pm) is at least 51.95 degrees, and at code 16 at the three 85 C,
 1.62 V, typical-passive crossings neither the g_m loop nor the bound's loop reaches unity gain, so
 that code has no crossing.
@@ -560,14 +561,34 @@ reads 0 with DONE raised. DONE and COUNT hold until TE falls, and a low TE clear
 
 The cutoff is inferred from the count as
 
-    f_c = K COUNT,  K = 0.42933 MHz per count.
+    f_c = K COUNT,  K = 0.42873 MHz per count.
 
 K is fixed once, as the measured cutoff over the measured oscillator frequency times 3.2 us, from
 one trimmed typical run of the count bench (``signoff sim signoff/robfilt.toml count --corner tt``
-at commit 8f20069, extracted integrator, code 14: cutoff 80.0306 MHz, oscillator 58.2523 MHz).
+at commit 8dd8eac, extracted integrator, code 14: cutoff 80.0214 MHz, oscillator 58.3268 MHz).
 The same K is used at every corner, so the count error in the tables includes the spread of the
-oscillator ratio. A trimmed part reads near 186 counts (80 MHz / K),
+oscillator ratio. A trimmed part reads near 187 counts (80 MHz / K),
 and one count is 0.54% of the cutoff.
+
+The PF branch starts the oscillator and sets its swing: a pair splits a fixed tail by the ratio of
+the two sides' excess currents over half copies of INT3's state (negative conductance), and
+crossed mirrors of the same excesses add damping that keeps rising once the pair is clipped. Its
+excess diodes and damping mirrors are one unit device, so the pair outweighs the damping from weak
+inversion (-40 C, the lowest codes) to the hot top codes. In the runs above the oscillation
+reaches 90% of its swing 87 to 197 ns after TE rises at the trimmed code of every corner and
+crossing (116 to 432 ns over the four tt samples), and its peak state current is 0.22 to 0.315 of
+the output copy's DC current (0.14 to 0.27 over the four tt samples).
+
+The count holds at the lowest codes too. Two project rows of signoff/crossings.toml run the count
+bench at codes 0 and 1 at ss, -40 C, high passives, at 1.98 V (ss_1v98_m40_high) and at 1.62 V
+(ss_1v62_m40_high, the condition of slow_cold), where the margin of the oscillator's start is
+least: the count error reads 0.03 to 0.53% and the start 424 to 485 ns, with a swing of 0.18 to
+0.20 of the copy's current. At ss, -40 C, 1.8 V, high passives, code 0 the count error is 0.13%
+and the start 463 ns (``signoff sim signoff/crossings.toml count --corner ss_1v98_m40_high --at
+code=0 --at vdd=1.8`` at commit 1fb1ca7, extracted integrator). Test mode was not run at other
+codes away from the trim. The swing is above the plan's 0.3 of the copy's current at three 85 C
+crossings (0.300 to 0.315) and below its 0.15 in one tt sample (0.144), both listed in
+signoff/pending (osc_amplitude).
 
 Cutoff over temperature after one trim
 --------------------------------------
@@ -621,18 +642,19 @@ trims at code 14, and at that code the cutoff and the outputs' level read:
 
 The figures come from the drift bench at tt (``signoff sim signoff/robfilt.toml drift --corner tt
 --at temp=-40,0,27,55,85`` and ``--at vdd=1.62,1.98`` at commit 3e6fade, extracted integrator).
-At the twenty crossings the drift row holds, from 77.67 MHz (ss_1v98_m40_low) to 81.06 MHz
+At the twenty crossings the drift row holds, from 77.66 MHz (ss_1v98_m40_low) to 81.06 MHz
 (ff_1v98_85_low), including 85 C at 1.62 V with typical passives at ss, ff and tt and with high
-passives at every process (the run at commit 66613b4 under Results).
+passives at every process (the run at commit 1fb1ca7 under Results).
 
 Trim procedure
 --------------
 
 The tester trims each part from the count alone, once, at 27 C and 1.8 V. The count's own error
 there is budgeted at +-1%, and the cutoff then holds over temperature and supply as given under
-"Cutoff over temperature after one trim". ``make trim-count`` at commit f5072ca (doc/trim_count.rst,
-extracted integrator) reads the count's error at +1.13% at ff_1v62_m40_high, outside that budget,
-and from -0.83 to +0.81% at tt and the other three corners it runs; signoff/pending lists it.
+"Cutoff over temperature after one trim". ``make trim-count`` at commit b81fad1 (doc/trim_count.rst,
+extracted integrator) reads the count's error from -0.95% (ss_1v62_m40_low) to +0.996%
+(ff_1v62_m40_high) at tt and the four corners it runs, inside that budget with 0.004 points to
+spare at ff_1v62_m40_high.
 
 1. Set CODE to 16 with TE low, and wait 1.1 us for the bias and CMFB to settle.
 2. Raise TE and wait for DONE, which rises 42 clk_ref periods after the first clk_ref edge that
@@ -640,7 +662,7 @@ and from -0.83 to +0.81% at tt and the other three corners it runs; signoff/pend
 3. Read COUNT and infer the cutoff as K COUNT.
 4. Lower TE for at least one clk_ref period, step CODE up if the inferred cutoff is below 80 MHz
    and down if it is above, and repeat from the wait in step 1.
-5. Keep the code whose count lies nearest 186.
+5. Keep the code whose inferred cutoff, K COUNT, lies nearest 80 MHz (a count near 186.6).
 
 A binary search over the five bits takes five measurements, about 5.6 us each with the 1.1 us
 settling wait, so the trim takes about 28 us of tester time at 10 MHz. Because the cutoff rises
@@ -648,7 +670,7 @@ monotonically with the code at 27 C, the search cannot settle on a wrong branch.
 bound the cutoff rises only slowly, and at 27 C the bound acts only above the codes that any
 process and passive corner trims to. The 1.1 us wait is taken
 from the power-up bench, in which the bias and CMFB settle within 0.88 us of the supply ramp at
-every corner and crossing (tran in the run at commit 66613b4); no run steps the code alone, so the
+every corner and crossing (tran in the run at commit 1fb1ca7); no run steps the code alone, so the
 settling after a code step is not simulated.
 
 The trim against IREF
@@ -727,7 +749,8 @@ clk_ref is constrained at 10 MHz and osc at 100 MHz, above the fastest oscillato
 (code 31 at the fastest crossing). Timing is taken at ss, -40 C, 1.60 V and at ff, -40 C, 1.95 V
 with a 5% derate, each corner in its own OpenSTA session on the routed netlist with the flow's
 extracted parasitics. The frozen count is copied into the clk_ref domain without a handshake, which
-needs the oscillator above about 15 MHz; at code 0 the slowest crossing still gives about 34 MHz.
+needs the oscillator above about 15 MHz; at code 0 the oscillator runs at 30.0 MHz at ss,
+1.98 V, -40 C, high passives (count, the run above).
 
 Layout
 ------

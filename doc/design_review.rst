@@ -8,8 +8,9 @@ the plan, made by reading alone. D1 to D6 come from a review of the architecture
 the crossings were run, and only the findings on the bias and the integrator are listed here.
 X1 to X8 come from the run of the first circuit at the crossings, V1 to V7 from the review of the
 fourth revision, W1 to W5 from the run of the corners and layout landing, and Y1 to Y5 from the
-review of the fifth revision, whose g_m reference is not built yet. Each row names the run that
-covers it, or says that none does yet.
+review of the fifth revision, whose g_m reference is not built yet. Z1 comes from runs at 85 C and
+1.62 V with typical passives, and T1 from runs of test mode at the lowest codes. Each row names
+the run that covers it, or says that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -167,15 +168,15 @@ covers it, or says that none does yet.
        a pair on those diodes splits a fixed tail, so a side takes the whole tail once the other
        diode is off. The swing read 0.186 to 0.252 of the output copy's current at every
        crossing on the oscillator branch (count, schematic); with the PF pair widened for the
-       tail's headroom it read 0.25 to 0.35 I_B, over the budget. The crossed damping mirrors
-       were widened from 3 to 3.35 um, and the swing reads 0.168 to 0.275 I_B (count,
-       crossings run at commit ac05c79, extracted integrator), and 0.172 to 0.275 I_B with the
-       g_m-loop bias (``signoff sim signoff/crossings.toml count`` at commit 2b8e8b2, extracted
-       integrator).
+       tail's headroom it read 0.25 to 0.35 I_B, over the budget. The damping mirrors and the
+       diodes are now one unit device (T1), and the swing reads 0.218 to 0.315 I_B at the
+       trimmed codes and 0.180 to 0.199 I_B at codes 0 and 1 at ss, -40 C, high passives (count,
+       signoff runs at commit 1fb1ca7, extracted integrator); above 0.3 I_B at three 85 C
+       crossings (signoff/pending, osc_amplitude).
      - count amplitude_ib and osc_ratio at every corner and crossing, CI runs; the limiter's DC
        transfer (tests/cases/pf_branch_tb.sp through the limiter bench, ``make limiter``,
-       doc/limiter.rst, commit 2b8e8b2) at every corner and crossing: knees at 0.16 to 0.19 I_B,
-       and the describing function's zero at 0.15 to 0.25 I_B, near where the swing settles.
+       doc/limiter.rst, commit 1fb1ca7) at every corner and crossing: knees at 0.16 to 0.19 I_B,
+       and the describing function's zero at 0.20 to 0.25 I_B.
    * - D4
      - A triode lead at the diode's length tracks the diode's g_m, not the copies', so its
        resistance relative to the copies moves by -19 to +13% over the corners.
@@ -369,9 +370,9 @@ covers it, or says that none does yet.
      - A part whose count reads 3.4% high trims to 77.4 MHz and reads 73.6 MHz at 85 C.
      - serious
      - The count's error at 27 C and 1.8 V budgeted at +-1% and set aside in the drift row's window
-       of 76.8 to 83.2 MHz. Not met at one corner: +1.13% at ff_1v62_m40_high (signoff/pending,
-       trim_count).
-     - ``make trim-count`` at commit f5072ca, doc/trim_count.rst.
+       of 76.8 to 83.2 MHz. Met: -0.95 to +0.996% over the five corners, with 0.004 points to
+       spare at ff_1v62_m40_high.
+     - ``make trim-count`` at commit b81fad1, doc/trim_count.rst.
    * - Y5
      - Mid-code I_B falls to about 55 to 60 uA at -40 C with high R, so the THD margin halves.
      - moderate
@@ -385,3 +386,8 @@ covers it, or says that none does yet.
      - serious
      - Nodes 1.2 times wider, VBNC tracks V_DSAT, bound 160 uA.
      - ac, drift, headroom in CI.
+   * - T1
+     - At ss, -40 C, high passives, codes 0 and 1, the oscillator died (1.98 V) or crept up (1.62 V).
+     - serious
+     - Damping mirrors and excess diode from one unit; tail 9/10.
+     - count, codes 0 and 1, ss_1v98_m40_high and ss_1v62_m40_high, CI.

@@ -779,7 +779,10 @@ oscillator's frequency over the cutoff, 0.7303 to 0.7432 over the five corners, 
 K, with one count (0.53%) on top, so the corner that falls outside depends on where the count's
 window meets the oscillation. No fix has been tried. The ratio follows the passive corner rather
 than the process (0.7303 and 0.7315 at low passives, 0.7427 and 0.7432 at high, 0.7368 at tt); its
-cause in the circuit was not run down. The row stands in signoff/pending (trim_count).
+cause in the circuit was not run down. With the PF branch's matched damping units and K taken
+again (commits 8dd8eac and 1fb1ca7), ``make trim-count`` at commit b81fad1 reads -0.95 to +0.996%,
+inside +-1% with 0.004 points to spare at ff_1v62_m40_high, so the row left signoff/pending; no
+change aimed at it, and its cause is still not run down.
 
 The limiter bench under KLU
 ---------------------------
@@ -846,3 +849,50 @@ lowest of the eight slow_cold mismatch samples of the integrator's gain reads 36
 40.08 dB before, and ``make mismatch`` at commit f5072ca has 2 of 100 samples below 36 dB (worst
 34.1 dB), against none before; and INT2's parasitic share rises from 62.3 to 70.4% at tt. The
 mid-code I_B floor, the gain yield and the parasitic share stand in signoff/pending.
+
+The oscillator at the lowest codes
+----------------------------------
+
+At ss, -40 C, high passives, codes 0 and 1 the test-mode oscillator did not start at 1.98 V (0.03
+and 0.13 mV left in the settled window, the count 97.9 and 70.9% low) and at 1.62 V it crept to
+7.4 and 9.1 mV in 2.6 and 1.9 us, with the count 16.7% low at code 0 (count with the code set by
+the row, on the circuit of commit bb1ca9b, extracted integrator). The count bench had run only at
+the trimmed codes, codes 5 to 24. The PF branch's operating point at ss, 1.98 V, -40 C, code 0
+(limiter testbench) showed the cause: the pair and the crossed damping both ran in weak
+inversion, where the pair's gain over the excess diode is only the ratio of their slope factors,
+1.25, and the 3.35 um damping mirrors carried 2.50 times the 1.5 um diode's current (2.12 at
+ss, 1.62 V, 85 C, code 31). The pair's 2.59 and the damping's 2.50, in the diode's g_m, left a
+small-signal negative conductance of 0.038 of the copy's g_m (0.088 at 1.62 V), too little for
+the loss of the INT2/INT3 loop in test mode there.
+
+Four attempts were run with count (signoff sim of both configurations, extracted integrator) on
+scratch copies of commit 0832748, and a scratch copy of the limiter testbench with an ac
+analysis (not kept) read the PF branch's small-signal conductance at 30 and 57 MHz and its
+describing-function zero at six conditions.
+
+1. The tail mirror 1.4 times wider (xmt and xmtc at 7 and 28 fingers). Codes 0 and 1 started in
+   247 to 256 ns with count errors of 0.95 to 2.44%, but at tt the swing rose to 0.62 I_B and the
+   oscillator ratio fell by 2.8%, so the count error read 2.90% there and 2.22 to 3.81% over the
+   four samples. Not kept.
+2. The damping mirrors at 2.35 um. Codes 0 and 1 started in 264 to 301 ns (count error 0.62 to
+   1.40%), with the same swing at tt (0.61 I_B) and count errors of 3.42% (samples 2.59 to 2.86%).
+   Both first attempts move the balance of pair and damping beyond the clip, where only one side's
+   damping keeps rising, so the swing runs away. Not kept.
+3. On the limiter testbench alone: a stack of two lvt diodes under a regular-Vt pair, which
+   doubles the pair's gain at any inversion. The small-signal conductance rose to 1.5 to 2 of the
+   copy's g_m and the describing-function zero to 0.33 I_B at tt, and at the hot top codes the
+   testbench found no balance within its sweep. Not run further.
+4. The damping mirrors and the excess diode as one unit (0.75/0.5: diode two units, each mirror
+   four) and the tail under l=2 at nine tenths of its diode. The describing-function zero held at
+   0.20 to 0.26 I_B on the testbench, but codes 0 and 1 reached 90% of their swing in 935 to
+   1057 ns, and one tt sample in 828 ns, against 800: after TE's kick the state stayed below 3% of
+   its swing from 200 to 400 ns before it grew, which fits the tail's four times larger gates
+   charging from the tail diode's 10 uA. Not kept.
+
+The circuit keeps the fourth attempt's units at the tail's former length (l = 1, nine fingers of
+the diode's ten) with a 16 um damping switch, whose drop had degenerated the mirrors at the hot
+top codes. The mirror ratio reads 1.93 to 1.96 from -40 C at code 0 to 85 C at code 31 on the
+testbench, the small-signal conductance 0.22 to 0.26 of the copy's g_m at ss, -40 C, code 0 and
+0.50 at tt. The tail still reads 0.77 of its diode at -40 C and 0.84 at 85 C through its low drain
+voltage, so at three 85 C crossings the swing reads 0.300 to 0.315 I_B, above the architecture's
+0.3 (signoff/pending, osc_amplitude). Its figures are in the datasheet.

@@ -27,8 +27,8 @@ doc/datasheet.rst is the filter's reference manual: pins, operating conditions, 
 corner and crossing, the code-to-cutoff curve, the count-to-cutoff ratio and the tester's trim
 procedure.
 
-The figures below come from `signoff run` on signoff/robfilt.toml, signoff/crossings.toml and
-signoff/integrator.toml in a clean clone of commit 66613b4, the same runs that `.ci/run` makes. In
+The figures below come from `signoff run` on signoff/robfilt.toml and signoff/crossings.toml in a
+clean clone of commit 1fb1ca7, the same runs that `.ci/run` makes. In
 every whole-filter run the integrator is the drawn cell, extracted from build/gds/integrator.gds
 with capacitance only; the bias, steering, replica, PF branch and slicer are their schematics.
 Mismatch rows use the kit's mismatch models with fixed seeds. The locked corners are tt (27 C,
@@ -40,14 +40,15 @@ high and with typical passives. The CI run of the final commit prints every row 
 
 | Figure | Limit | Locked corners: worst (where), range | Crossings: worst (where), range |
 |---|---|---|---|
-| Cutoff after trim (MHz) | 76 to 84 | 79.87 (slow_cold), 79.87 to 81.06; 8 samples at tt 79.13 to 81.07 | 78.73 (ss_1v62_m40_low), 78.73 to 81.06 |
-| Cutoff at the code trimmed at 27 C and 1.8 V, project row drift (MHz) | 76.8 to 83.2 | 79.87 (slow_cold), 79.87 to 81.06 | 77.67 (ss_1v98_m40_low), 77.67 to 81.06 |
+| Cutoff after trim (MHz) | 76 to 84 | 79.86 (slow_cold), 79.86 to 81.06; 8 samples at tt 79.11 to 81.06 | 78.72 (ss_1v62_m40_low), 78.72 to 81.06 |
+| Cutoff at the code trimmed at 27 C and 1.8 V, project row drift (MHz) | 76.8 to 83.2 | 79.86 (slow_cold), 79.86 to 81.06 | 77.66 (ss_1v98_m40_low), 77.66 to 81.06 |
 | Codes left on each side of the trim, project row trim_spare | at least 2 | 6 (fast_hot), 6 to 14 | 5 (ss_1v62_m40_low), 5 to 14 |
-| Passband ripple (dB) | at most 1.0 | 0.658 (fast_hot), 0.561 to 0.658; samples 0.572 to 0.633 | 0.745 (ss_1v62_m40_low), 0.500 to 0.745 |
+| Passband ripple (dB) | at most 1.0 | 0.658 (fast_hot), 0.560 to 0.658; samples 0.571 to 0.633 | 0.744 (ss_1v62_m40_low), 0.500 to 0.744 |
 | Attenuation at 240 MHz (dB) | at least 26 | 30.43 (fast_hot), 30.43 to 30.86 | 30.20 (tt_1v62_85_high), 30.20 to 31.48 |
 | THD, 40 uA at 10 MHz, mid code (%) | at most 1 | 0.649 (slow_cold), 0.050 to 0.649; samples 0.105 to 0.248 | 0.847 (ff_1v98_m40_high), 0.048 to 0.847 |
-| Count error (%) | at most 4 | 0.96 (fast_hot), 0.01 to 0.96; 4 samples 0.05 to 1.11 | 1.91 (ss_1v98_85_high), 0.01 to 1.91 |
-| Oscillator start (ns) | at most 800 | 216 (slow_cold), 105 to 216 | 276 (ss_1v62_m40_low), 87 to 276 |
+| Count error (%) | at most 4 | 0.56 (fast_hot), 0.14 to 0.56; 4 samples 0.46 to 0.83 | 2.17 (ff_1v62_85_high), 0.00 to 2.17 |
+| Oscillator start (ns) | at most 800 | 165 (slow_cold), 105 to 165 | 197 (ss_1v62_m40_low), 87 to 197 |
+| Count error (%) and oscillator start (ns) at codes 0 and 1, project rows | at most 4, at most 800 | not run there | 0.53 (ss_1v62_m40_high, code 0), 0.03 to 0.53; 485 (ss_1v98_m40_high, code 0), 424 to 485; at ss_1v98_m40_high and ss_1v62_m40_high |
 | Integrator DC gain at the trimmed code (dB) | at least 36 | 45.79 (slow_cold); 8 samples 36.54 to 49.78 | 43.88 (ss_1v62_m40_low), 43.88 to 78.31 |
 | CMFB phase margin, whole filter (deg) | at least 45 | 61.57 (fast_hot), 61.57 to 72.49 | 61.08 (ss_1v98_85_high), 61.08 to 73.24 |
 | Power-up (ns) | at most 1000 | 847.6 (slow_cold), 557.1 to 847.6 | 878.1 (ss_1v62_m40_low), 443.6 to 878.1 |
@@ -59,7 +60,7 @@ high and with typical passives. The CI run of the final commit prints every row 
 | g_m loop phase margin, project row bias_pm (deg) | at least 45 | 56.08 (fast_hot), 56.08 to 71.88 | 51.95 (ss_1v98_m40_low), 51.95 to 71.88 |
 | Bias start-up from 100 ns and 10 us ramps, project rows | at most 1000 ns, 5 us | 527.4 ns (slow_cold), settled at the 10 us ramp's end | 611.7 ns (ss_1v62_85_high), settled at the ramp's end |
 | g_m R against 27 C, project row gmr_drift (%) | at most 1 | 8.86 (fast_hot, missed) | 14.21 (ss_1v62_m40_low, missed), 2.27 to 14.21 |
-| Model cutoff against transistors (%) | at most 3 | 0.92 (slow_cold), 0.57 to 0.92 | 1.01 (ss_1v62_m40_low), 0.29 to 1.01 |
+| Model cutoff against transistors (%) | at most 3 | 0.92 (slow_cold), 0.57 to 0.92 | 1.00 (ss_1v62_m40_low), 0.28 to 1.00 |
 | Logic bench, failed checks | 0 | 0 in 62 cases | not run there |
 | Counter outputs unknown after reset | 0 | 0 | not run there |
 | Counter setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.906 (slow), 0.157 (fast), 0 | not run there |
@@ -77,11 +78,12 @@ made it.
 The CMFB margin is the lowest of the lone integrator and of every characteristic locus of the
 whole filter's three loops, opened together in normal and in test mode.
 
-The count's K is 0.42933 MHz per count, used unchanged at every corner. It is the measured cutoff
+The count's K is 0.42873 MHz per count, used unchanged at every corner. It is the measured cutoff
 over the measured oscillator frequency times the 3.2 us window, taken from one trimmed typical run
-of the count bench (`signoff sim signoff/robfilt.toml count --corner tt` at commit 8f20069,
-extracted integrator: code 14, cutoff 80.0306 MHz, oscillator 58.2523 MHz), so the count's
-quantisation enters only once.
+of the count bench (`signoff sim signoff/robfilt.toml count --corner tt` at commit 8dd8eac,
+extracted integrator: code 14, cutoff 80.0214 MHz, oscillator 58.3268 MHz), so the count's
+quantisation enters only once. The count also holds at codes 0 and 1 on slow transistors at
+-40 C with high passives, two project rows of signoff/crossings.toml.
 
 ## Blocks
 
@@ -140,7 +142,7 @@ own Python. .ci/run makes the same installs.
 | `make flow` | the counter through the stock OpenROAD flow on sky130_fd_sc_hd, into build/flow, with its slack and violations (about a minute) |
 | `make records` | the model beside the transistors at every corner and crossing, the code-to-cutoff curves and the noise spectrum, written to doc/records.rst with the datasheet's plots (about 4 minutes on 8 cores, not in CI) |
 | `make limiter` | the PF branch's DC transfer at every corner and crossing, written to doc/limiter.rst (about 15 minutes on 2 cores, not in CI) |
-| `make trim-count` | the count bench at 27 C and 1.8 V at tt and at ss and ff with low and high passives, written to doc/trim_count.rst (about 10 minutes on 2 cores, not in CI) |
+| `make trim-count` | the count bench at 27 C and 1.8 V at tt and at ss and ff with low and high passives, written to doc/trim_count.rst; the rows at codes 0 and 1 run there too and are left out of the page (about 15 minutes on 2 cores, not in CI) |
 | `make thd-sweep` | THD against I_B from the model's large-signal form, written to doc/thd_sweep.rst (seconds, not in CI) |
 | `make layout` | draws the integrator with Magic into build/gds/integrator.gds, which every configuration extracts |
 | `make layout-png` | redraws doc/integrator_layout.png from the built GDS |
@@ -162,9 +164,9 @@ doc/ci_cost.rst gives each bench's cost and figures.
 signoff/pending lists every row and part not met or not built, with its reason. The cutoff, the
 drift row and the codes to spare are met at every corner and crossing, 85 C at 1.62 V included.
 g_m R against 27 C misses its 1% row at every corner and crossing that leaves 27 C, the tuning
-range's steps reach 4.44%, the mid-code I_B floor of the design review is not met, the count
-against the cutoff at 27 C and 1.8 V reads +1.13% at one of the five corners that
-`make trim-count` runs, and 2 of the 100 mismatch samples of `make mismatch` fall below the
-integrator's 36 dB. Three budgets of the plan are still not met (INT2's parasitic share, INT3's
+range's steps reach 4.44%, the mid-code I_B floor of the design review is not met, the
+test-mode oscillator's swing leaves the plan's 0.15 to 0.3 I_B at three 85 C crossings (up to
+0.315) and in one tt sample (0.144), and 2 of the 100 mismatch samples of `make mismatch` fall
+below the integrator's 36 dB. Three budgets of the plan are still not met (INT2's parasitic share, INT3's
 mode capacitance and the excess phase spread), each with three recorded attempts kept as
 patches in doc/attempts, and the list holds two weaknesses found in the benches.
