@@ -53,6 +53,10 @@ A clean clone's ``time bash .ci/run`` with an empty HOME on an 8-core machine:
      - 87.6
      - 26.6
      - crossings OPEN (gmr_drift), integrator PASS, robfilt OPEN (gmr_drift)
+   * - 1c1189c (the count at codes 0 and 1 at two crossings, four runs more)
+     - 79.3
+     - 24.0
+     - crossings OPEN (gmr_drift), integrator PASS, robfilt OPEN (gmr_drift)
 
 The run at fcf6ec8 shared the machine with up to four other simulations for part of its time, so
 its wall time and the run folders' seconds below are inflated by about a quarter. Its user time

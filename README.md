@@ -151,12 +151,13 @@ own Python. .ci/run makes the same installs.
 
 The test command is `make test`.
 
-CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 87.6 CPU-minutes of user time
-and 26.6 minutes of wall time at commit 8f107ed on an 8-core AMD EPYC machine, with four sign-off
-runs side by side, inside the 150 CPU-minute budget. The cost depends on the machine: at commit
-3b9688d, a commit not in main's history with fewer crossings, a slower 8-core machine took
-175.5 CPU-minutes. On a 2-core machine of the 8f107ed machine's speed the run would need about
-45 minutes of wall time (its user time over two cores; not run on such a machine).
+CI's cost: a clean clone's `time bash .ci/run` with an empty HOME took 79.3 CPU-minutes of user time
+and 24.0 minutes of wall time at commit 1c1189c on an 8-core AMD EPYC machine, alone on it, with four
+sign-off runs side by side, inside the 150 CPU-minute budget. The cost depends on the machine: at
+commit 3b9688d, a commit not in main's history with fewer crossings, a slower 8-core machine took
+175.5 CPU-minutes, and the same benches read 87.6 to 134.4 CPU-minutes on one machine over one
+afternoon (commits 8f107ed to bb1ca9b). On a 2-core machine of the 1c1189c machine's speed the run
+would need about 40 minutes of wall time (its user time over two cores; not run on such a machine).
 doc/ci_cost.rst gives each bench's cost and figures.
 
 ## Open items
