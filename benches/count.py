@@ -124,9 +124,9 @@ def main():
     code = set_code()
     if code is None:
         code, cutoffs, _ = bench.trim_search()
+        cutoff = cutoffs[code]
     else:
-        cutoffs = bench.trim(bench.code_sweep([code], "code_set"))[1]
-    cutoff = cutoffs[code]
+        cutoff = measure.cutoff(*bench.code_sweep([code], "code_set")[code])
 
     omega = 2 * np.pi * CAPACITANCE_HZ
     control = f"""

@@ -159,7 +159,8 @@ the run that covers it, or says that none does yet.
        signal margin, and the net negative damping was sized from the simulated operating point.
        The margin moves with the residual as found (4 to 17% of g_m over the crossings on the
        oscillator branch, count, schematic); this only moves the start time.
-     - count osc_start_ns and envelope_tau_ns at every corner and crossing, CI runs.
+     - count osc_start_ns and envelope_tau_ns at every corner and crossing, and at codes 0 and 1 at
+       ss_1v98_m40_high and ss_1v62_m40_high, CI runs.
    * - D3
      - A second clip made by biasing the mirror's cascode is soft, so the amplitude is not set by
        the clip ratio and a negative residual drives it to 0.6 to 1.9 I_B.

@@ -855,10 +855,12 @@ The oscillator at the lowest codes
 
 At ss, -40 C, high passives, codes 0 and 1 the test-mode oscillator did not start at 1.98 V (0.03
 and 0.13 mV left in the settled window, the count 97.9 and 70.9% low) and at 1.62 V it crept to
-7.4 and 9.1 mV in 2.6 and 1.9 us, with the count 16.7% low at code 0 (count with the code set by
-the row, on the circuit of commit bb1ca9b, extracted integrator). The count bench had run only at
-the trimmed codes, codes 5 to 24. The PF branch's operating point at ss, 1.98 V, -40 C, code 0
-(limiter testbench) showed the cause: the pair and the crossed damping both ran in weak
+7.4 and 9.1 mV in 2.6 and 1.9 us, with the count 16.7% low at code 0 (``signoff sim
+signoff/crossings.toml count --at code=0,1`` at commit 0832748, whose circuit is that of commit
+bb1ca9b, extracted integrator). The count bench had run only at the trimmed codes, codes 5 to 24.
+The PF branch's operating point at ss, 1.98 V, -40 C, code 0 (a scratch copy of
+tests/cases/pf_branch_tb.sp with an ac analysis, bias and PF branch schematic, not kept) showed
+the cause: the pair and the crossed damping both ran in weak
 inversion, where the pair's gain over the excess diode is only the ratio of their slope factors,
 1.25, and the 3.35 um damping mirrors carried 2.50 times the 1.5 um diode's current (2.12 at
 ss, 1.62 V, 85 C, code 31). The pair's 2.59 and the damping's 2.50, in the diode's g_m, left a
@@ -866,9 +868,9 @@ small-signal negative conductance of 0.038 of the copy's g_m (0.088 at 1.62 V), 
 the loss of the INT2/INT3 loop in test mode there.
 
 Four attempts were run with count (signoff sim of both configurations, extracted integrator) on
-scratch copies of commit 0832748, and a scratch copy of the limiter testbench with an ac
-analysis (not kept) read the PF branch's small-signal conductance at 30 and 57 MHz and its
-describing-function zero at six conditions.
+scratch copies of commit 0832748, and the scratch testbench above (schematic) read the PF
+branch's small-signal conductance at 30 and 57 MHz and its describing-function zero at six
+conditions.
 
 1. The tail mirror 1.4 times wider (xmt and xmtc at 7 and 28 fingers). Codes 0 and 1 started in
    247 to 256 ns with count errors of 0.95 to 2.44%, but at tt the swing rose to 0.62 I_B and the
@@ -892,7 +894,17 @@ describing-function zero at six conditions.
 The circuit keeps the fourth attempt's units at the tail's former length (l = 1, nine fingers of
 the diode's ten) with a 16 um damping switch, whose drop had degenerated the mirrors at the hot
 top codes. The mirror ratio reads 1.93 to 1.96 from -40 C at code 0 to 85 C at code 31 on the
-testbench, the small-signal conductance 0.22 to 0.26 of the copy's g_m at ss, -40 C, code 0 and
-0.50 at tt. The tail still reads 0.77 of its diode at -40 C and 0.84 at 85 C through its low drain
-voltage, so at three 85 C crossings the swing reads 0.300 to 0.315 I_B, above the architecture's
-0.3 (signoff/pending, osc_amplitude). Its figures are in the datasheet.
+scratch testbench (schematic), the small-signal conductance 0.22 to 0.26 of the copy's g_m at ss,
+-40 C, code 0 and 0.50 at tt. The tail still reads 0.77 of its diode at -40 C and 0.84 at 85 C
+through its low drain voltage, so at three 85 C crossings the swing reads 0.300 to 0.315 I_B,
+above the architecture's 0.3 (count in the signoff runs at commit 1fb1ca7, extracted integrator;
+signoff/pending, osc_amplitude). Its figures are in the datasheet.
+
+Two faults of the project's own tools came up on the way. The count bench took the start as the
+first time the state passed 90% of its settled swing, so where TE's kick was larger than the
+swing and died away before the oscillation built, it read 0.7 ns (ss_1v62_m40_high, code 0, on
+the circuit of commit bb1ca9b) against 2633 ns for the oscillation itself; the start is now taken
+from the last half period whose peak falls short of 90%. And ``make trim-count`` stopped once
+the count bench had rows at codes 0 and 1, because signoff sim runs them beside the trimmed runs
+and the page took them for second runs of a corner; the page now leaves out runs whose header
+sets the code.

@@ -52,10 +52,9 @@ def figures(log):
     return values
 
 
-def set_code(header):
-    """The code that a row's at = {code = ...} set for the run, or None for a run that trims."""
-    found = re.findall(r"(?m)^\.param code=(\S+)$", header)
-    return found[-1] if found else None
+def sets_code(header):
+    """Whether a row's at = {code = ...} set the run's code; a run that trims sets none."""
+    return re.search(r"(?m)^\.param code=", header) is not None
 
 
 def runs(root):
@@ -68,7 +67,7 @@ def runs(root):
             continue
         try:
             text = (folder / "header.spice").read_text()
-            if set_code(text) is not None:
+            if sets_code(text):
                 continue
             each = conditions(text)
             each.update(figures((folder / "command.log").read_text()))
